@@ -1,0 +1,121 @@
+Gilrung dc bench: 256-code sweep, DNL at the ladder, INL and offset at out
+* ----------------------------------------------------------------------------
+* dc.sp    Whole DAC, warm-started sweep over every code
+* ----------------------------------------------------------------------------
+
+.include netlist/gilrung.spice
+.include benches/drivers.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and reference
+* ----------------------------------------------------------------------------
+vdd    vdd      0    {vdd}
+vlv    vdd_lv   0    {vdd_lv}
+vref   vref_src 0    1.2
+rref   vref_src vref 10
+
+* ----------------------------------------------------------------------------
+* Code generation
+* ----------------------------------------------------------------------------
+* The swept source is the code. Each bit is cut out of it by a behavioural
+* source and driven into the macro through a stdcell buffer, so the pins see
+* the logic supply's own levels and output resistance.
+*
+* Between two codes the bits change one at a time, bit k at an eighth of a
+* code times k+1, and the sweep steps by an eighth. A latch then flips alone
+* at each step, which is where a warm-started operating point converges.
+* Several shifters flipping in one step stalled the sweep at major carries.
+.func staggered(x, delay) = floor(x - delay) + 1
+.func bit(value, weight) = floor(value/weight) - 2*floor(value/(2*weight))
+
+vcode  code 0 0
+bbit7  s7 0 v = {vdd_lv} * bit(staggered(v(code), 1.000), 128)
+bbit6  s6 0 v = {vdd_lv} * bit(staggered(v(code), 0.875), 64)
+bbit5  s5 0 v = {vdd_lv} * bit(staggered(v(code), 0.750), 32)
+bbit4  s4 0 v = {vdd_lv} * bit(staggered(v(code), 0.625), 16)
+bbit3  s3 0 v = {vdd_lv} * bit(staggered(v(code), 0.500), 8)
+bbit2  s2 0 v = {vdd_lv} * bit(staggered(v(code), 0.375), 4)
+bbit1  s1 0 v = {vdd_lv} * bit(staggered(v(code), 0.250), 2)
+bbit0  s0 0 v = {vdd_lv} * bit(staggered(v(code), 0.125), 1)
+vten   st 0 0
+
+xdrivers s7 s6 s5 s4 s3 s2 s1 s0 st c7 c6 c5 c4 c3 c2 c1 c0 ten vdd_lv 0
++ gilrung_drivers
+
+* ----------------------------------------------------------------------------
+* Macro and loads
+* ----------------------------------------------------------------------------
+xdut vdd vdd_lv 0 vref c7 c6 c5 c4 c3 c2 c1 c0 ten out pad gilrung
+cload out 0 10p
+rtest pad 0 10meg
+ctest pad 0 20p
+
+* KLU rather than Sparse 1.3, because with Sparse the warm-started sweep
+* stalled at -40 C on single-bit steps with the buffer following the ladder.
+.option klu
+
+.control
+save v(out) v(xdut.vdac) v(vdd) v(vref)
++ @n.xdut.xbuffer.xtail.nsg13_hv_pmos[vsat] @n.xdut.xbuffer.xinput_p.nsg13_hv_pmos[vsat]
++ @n.xdut.xbuffer.xdriver.nsg13_hv_nmos[vsat] @n.xdut.xbuffer.xsource.nsg13_hv_pmos[vsat]
++ v(xdut.q7) v(xdut.q6) v(xdut.q5) v(xdut.q4) v(xdut.q3) v(xdut.q2) v(xdut.q1) v(xdut.q0)
++ v(xdut.qb7) v(xdut.qb6) v(xdut.qb5) v(xdut.qb4) v(xdut.qb3) v(xdut.qb2) v(xdut.qb1) v(xdut.qb0)
+dc vcode 0 255 0.125
+
+* latch states
+* A failed operating point can leave a latch between its rails. Every q and
+* qb must sit within 10 % of VDD from a rail at every code, or the run stops
+* here with no figure.
+let supply = v(vdd)[0]
+let worst = supply
+foreach node q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0
+  let rail = vecmin(abs(v(xdut.$node) - supply/2)) - 0.4*supply
+  if rail lt worst
+    let worst = rail
+  end
+end
+if worst lt 0
+  echo "latch_error: a level-shifter output is more than 10 % of VDD from a rail"
+  quit 1
+end
+echo "latch_margin_v = $&worst"
+
+* sweep records
+* Whole codes are every eighth point. A short sweep stops the run.
+if length(v(out)) ne 2041
+  echo "sweep_error: the sweep stopped before code 255"
+  quit 1
+end
+shell rm -f ladder.txt output.txt
+let code = 0
+while code le 255
+  let point = 8*code
+  let ladder = v(xdut.vdac)[point]
+  let output = v(out)[point]
+  echo "$&code $&ladder" >> ladder.txt
+  echo "$&code $&output" >> output.txt
+  let code = code + 1
+end
+
+* saturation margins
+* vds less vdsat of the buffer devices whose headroom binds at one end
+let tail48    = @n.xdut.xbuffer.xtail.nsg13_hv_pmos[vsat][8*48]
+let tail255   = @n.xdut.xbuffer.xtail.nsg13_hv_pmos[vsat][8*255]
+let input48   = @n.xdut.xbuffer.xinput_p.nsg13_hv_pmos[vsat][8*48]
+let input255  = @n.xdut.xbuffer.xinput_p.nsg13_hv_pmos[vsat][8*255]
+let driver48  = @n.xdut.xbuffer.xdriver.nsg13_hv_nmos[vsat][8*48]
+let driver255 = @n.xdut.xbuffer.xdriver.nsg13_hv_nmos[vsat][8*255]
+let source48  = @n.xdut.xbuffer.xsource.nsg13_hv_pmos[vsat][8*48]
+let source255 = @n.xdut.xbuffer.xsource.nsg13_hv_pmos[vsat][8*255]
+echo "margin_tail_v = $&tail48 at code 48, $&tail255 at code 255"
+echo "margin_input_v = $&input48 at code 48, $&input255 at code 255"
+echo "margin_driver_v = $&driver48 at code 48, $&driver255 at code 255"
+echo "margin_source_v = $&source48 at code 48, $&source255 at code 255"
+
+* offset and reference drop
+let offset = (v(out)[8*48] - 48*1.2/256)*1000
+echo "offset48_mv = $&offset"
+let dip = (1.2 - vecmin(v(vref)))*1000
+echo "vref_drop_max_mv = $&dip"
+.endc
+.end

@@ -1,0 +1,68 @@
+Gilrung psrr bench: VDD to out at 100 kHz, midscale
+* ----------------------------------------------------------------------------
+* psrr.sp    Whole DAC, supply rejection
+* ----------------------------------------------------------------------------
+
+.include netlist/gilrung.spice
+.include benches/drivers.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and reference
+* ----------------------------------------------------------------------------
+vdd    vdd      0    dc {vdd} ac 1
+vlv    vdd_lv   0    {vdd_lv}
+vref   vref_src 0    1.2
+rref   vref_src vref 10
+
+* ----------------------------------------------------------------------------
+* Code drivers
+* ----------------------------------------------------------------------------
+* Code 128, test mode off. VDD carries the AC stimulus.
+vbit7  s7 0 {vdd_lv}
+vbit6  s6 0 0
+vbit5  s5 0 0
+vbit4  s4 0 0
+vbit3  s3 0 0
+vbit2  s2 0 0
+vbit1  s1 0 0
+vbit0  s0 0 0
+vten   st 0 0
+xdrivers s7 s6 s5 s4 s3 s2 s1 s0 st c7 c6 c5 c4 c3 c2 c1 c0 ten vdd_lv 0
++ gilrung_drivers
+
+* ----------------------------------------------------------------------------
+* Macro and loads
+* ----------------------------------------------------------------------------
+xdut vdd vdd_lv 0 vref c7 c6 c5 c4 c3 c2 c1 c0 ten out pad gilrung
+cload out 0 10p
+rtest pad 0 10meg
+ctest pad 0 20p
+
+.control
+op
+
+* latch states
+let supply = v(vdd)
+let worst = supply
+foreach node q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0
+  let rail = abs(v(xdut.$node) - supply/2) - 0.4*supply
+  if rail lt worst
+    let worst = rail
+  end
+end
+if worst lt 0
+  echo "latch_error: a level-shifter output is more than 10 % of VDD from a rail"
+  quit 1
+end
+if (v(out) lt 0.55) or (v(out) gt 0.65)
+  echo "psrr_error: output is not at midscale"
+  quit 1
+end
+
+ac dec 20 1k 10meg
+let gain = 1
+meas ac gain find vdb(out) at=100k
+let rejection = -gain
+echo "psrr_db = $&rejection"
+.endc
+.end

@@ -1,0 +1,183 @@
+* ----------------------------------------------------------------------------
+* gilrung_ladder.spice    Binary R-2R ladder with VREF/VSS switches
+* ----------------------------------------------------------------------------
+
+.subckt gilrung_ladder vref vdac q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 vdd vss
+
+* Termination-leg correction in um, added to the length of each of the two
+* termination units (86.7 ohm per um at typical sheet). It is set from the
+* schematic sweep and copied into the layout script, and it cannot cancel the
+* switch resistance error, only trim its code dependence.
+.param termination_dl = 0
+
+* ----------------------------------------------------------------------------
+* Series units (R)
+* ----------------------------------------------------------------------------
+* Every unit is 3u x 180u (540 um2), set by the mismatch share of the DNL budget.
+
+xseries1  n1    n0    vss  rppd w=3u l=180u b=0
+xseries2  n2    n1    vss  rppd w=3u l=180u b=0
+xseries3  n3    n2    vss  rppd w=3u l=180u b=0
+xseries4  n4    n3    vss  rppd w=3u l=180u b=0
+xseries5  n5    n4    vss  rppd w=3u l=180u b=0
+xseries6  n6    n5    vss  rppd w=3u l=180u b=0
+xseries7  vdac  n6    vss  rppd w=3u l=180u b=0
+
+* ----------------------------------------------------------------------------
+* Bit legs (2R)
+* ----------------------------------------------------------------------------
+
+xleg7a    vdac  mid7  vss  rppd w=3u l=180u b=0
+xleg7b    mid7  sw7   vss  rppd w=3u l=180u b=0
+xleg6a    n6    mid6  vss  rppd w=3u l=180u b=0
+xleg6b    mid6  sw6   vss  rppd w=3u l=180u b=0
+xleg5a    n5    mid5  vss  rppd w=3u l=180u b=0
+xleg5b    mid5  sw5   vss  rppd w=3u l=180u b=0
+xleg4a    n4    mid4  vss  rppd w=3u l=180u b=0
+xleg4b    mid4  sw4   vss  rppd w=3u l=180u b=0
+xleg3a    n3    mid3  vss  rppd w=3u l=180u b=0
+xleg3b    mid3  sw3   vss  rppd w=3u l=180u b=0
+xleg2a    n2    mid2  vss  rppd w=3u l=180u b=0
+xleg2b    mid2  sw2   vss  rppd w=3u l=180u b=0
+xleg1a    n1    mid1  vss  rppd w=3u l=180u b=0
+xleg1b    mid1  sw1   vss  rppd w=3u l=180u b=0
+xleg0a    n0    mid0  vss  rppd w=3u l=180u b=0
+xleg0b    mid0  sw0   vss  rppd w=3u l=180u b=0
+
+* ----------------------------------------------------------------------------
+* Termination leg (2R)
+* ----------------------------------------------------------------------------
+
+xterma    n0       midterm  vss  rppd w=3u l={(180+termination_dl)*1e-6} b=0
+xtermb    midterm  swterm   vss  rppd w=3u l={(180+termination_dl)*1e-6} b=0
+
+* always-on switch, a copy of a leg's VSS switch so the leg and termination match
+xtermn    swterm  vdd  vss  vss  sg13_hv_nmos w=160u l=0.45u ng=16
+xtermp    swterm  vss  vss  vdd  sg13_hv_pmos w=4u   l=0.4u  ng=1
+
+* ----------------------------------------------------------------------------
+* Dummies
+* ----------------------------------------------------------------------------
+* Both ends tied to VSS so they carry no current. They only keep the end units
+* of the row in a matched surrounding.
+
+xdummy1   vss  vss  vss  rppd w=3u l=180u b=0
+xdummy2   vss  vss  vss  rppd w=3u l=180u b=0
+xdummy3   vss  vss  vss  rppd w=3u l=180u b=0
+xdummy4   vss  vss  vss  rppd w=3u l=180u b=0
+
+* ----------------------------------------------------------------------------
+* Leg switches
+* ----------------------------------------------------------------------------
+* VREF switch: NMOS 320u carries most of the conductance at 1.2 V. Its PMOS
+* sits in an n-well tied to VREF, not VDD, because with the well at VDD the
+* body effect leaves it nearly off (9.7 kohm per 10 um at sf, 2.7 V).
+* VSS switch: NMOS 160u, sized so the two switches of a leg stay within 5 ohm
+* of each other at every corner. Its PMOS cannot conduct near 0 V and is kept
+* at 4u to load q and qb as little as possible.
+
+* bit 7
+xup7n     sw7  q7   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32  ; 16.5 ohm with PMOS at ss, 2.7 V, 125 C
+xup7p     sw7  qb7  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24  ; 22 % of the conductance at ss, 125 C
+xdown7n   sw7  qb7  vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16  ; 14.6 ohm at ss, 2.7 V, 125 C
+xdown7p   sw7  q7   vss   vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1   ; off near 0 V, minimum load
+
+* bit 6
+xup6n     sw6  q6   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32
+xup6p     sw6  qb6  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
+xdown6n   sw6  qb6  vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
+xdown6p   sw6  q6   vss   vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1
+
+* bit 5
+xup5n     sw5  q5   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32
+xup5p     sw5  qb5  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
+xdown5n   sw5  qb5  vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
+xdown5p   sw5  q5   vss   vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1
+
+* bit 4
+xup4n     sw4  q4   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32
+xup4p     sw4  qb4  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
+xdown4n   sw4  qb4  vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
+xdown4p   sw4  q4   vss   vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1
+
+* bit 3
+xup3n     sw3  q3   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32
+xup3p     sw3  qb3  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
+xdown3n   sw3  qb3  vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
+xdown3p   sw3  q3   vss   vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1
+
+* bit 2
+xup2n     sw2  q2   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32
+xup2p     sw2  qb2  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
+xdown2n   sw2  qb2  vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
+xdown2p   sw2  q2   vss   vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1
+
+* bit 1
+xup1n     sw1  q1   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32
+xup1p     sw1  qb1  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
+xdown1n   sw1  qb1  vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
+xdown1p   sw1  q1   vss   vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1
+
+* bit 0
+xup0n     sw0  q0   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32
+xup0p     sw0  qb0  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
+xdown0n   sw0  qb0  vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
+xdown0p   sw0  q0   vss   vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1
+
+* ----------------------------------------------------------------------------
+* Wire load estimates
+* ----------------------------------------------------------------------------
+* Estimates for a row of 29 units about 160 um wide, until the extracted
+* ladder replaces them. Ladder nodes and leg midpoints carry a cross-row link
+* in wide stacked metal, switch nodes a short local strap, VREF a bus along
+* the switch row, q and qb a run from the level shifters to the gates.
+
+xwire_vdac     vdac     vss  cparasitic c=25f
+xwire_n6       n6       vss  cparasitic c=15f
+xwire_n5       n5       vss  cparasitic c=15f
+xwire_n4       n4       vss  cparasitic c=15f
+xwire_n3       n3       vss  cparasitic c=15f
+xwire_n2       n2       vss  cparasitic c=15f
+xwire_n1       n1       vss  cparasitic c=15f
+xwire_n0       n0       vss  cparasitic c=15f
+
+xwire_mid7     mid7     vss  cparasitic c=15f
+xwire_mid6     mid6     vss  cparasitic c=15f
+xwire_mid5     mid5     vss  cparasitic c=15f
+xwire_mid4     mid4     vss  cparasitic c=15f
+xwire_mid3     mid3     vss  cparasitic c=15f
+xwire_mid2     mid2     vss  cparasitic c=15f
+xwire_mid1     mid1     vss  cparasitic c=15f
+xwire_mid0     mid0     vss  cparasitic c=15f
+xwire_midterm  midterm  vss  cparasitic c=15f
+
+xwire_sw7      sw7      vss  cparasitic c=10f
+xwire_sw6      sw6      vss  cparasitic c=10f
+xwire_sw5      sw5      vss  cparasitic c=10f
+xwire_sw4      sw4      vss  cparasitic c=10f
+xwire_sw3      sw3      vss  cparasitic c=10f
+xwire_sw2      sw2      vss  cparasitic c=10f
+xwire_sw1      sw1      vss  cparasitic c=10f
+xwire_sw0      sw0      vss  cparasitic c=10f
+xwire_swterm   swterm   vss  cparasitic c=10f
+
+xwire_vref     vref     vss  cparasitic c=40f
+
+xwire_q7       q7       vss  cparasitic c=20f
+xwire_q6       q6       vss  cparasitic c=20f
+xwire_q5       q5       vss  cparasitic c=20f
+xwire_q4       q4       vss  cparasitic c=20f
+xwire_q3       q3       vss  cparasitic c=20f
+xwire_q2       q2       vss  cparasitic c=20f
+xwire_q1       q1       vss  cparasitic c=20f
+xwire_q0       q0       vss  cparasitic c=20f
+xwire_qb7      qb7      vss  cparasitic c=20f
+xwire_qb6      qb6      vss  cparasitic c=20f
+xwire_qb5      qb5      vss  cparasitic c=20f
+xwire_qb4      qb4      vss  cparasitic c=20f
+xwire_qb3      qb3      vss  cparasitic c=20f
+xwire_qb2      qb2      vss  cparasitic c=20f
+xwire_qb1      qb1      vss  cparasitic c=20f
+xwire_qb0      qb0      vss  cparasitic c=20f
+
+.ends gilrung_ladder
