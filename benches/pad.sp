@@ -52,7 +52,7 @@ if outv lt 0.5
   quit 1
 end
 let signed = (padv - outv)/lsb
-let code = outv/lsb
+let code = floor(outv/lsb + 0.5)
 echo "code_reached = $&code"
 echo "pad_minus_out_lsb = $&signed"
 let magnitude = abs(signed)
