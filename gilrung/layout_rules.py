@@ -4,7 +4,6 @@
 
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -37,7 +36,7 @@ EXTBLOCK = (111, 0)
 POLYRES = (128, 0)
 
 # Sheet and via resistance are the tech LEF's, which equal the high-resistance
-# corner of the kit's Magic extraction file (typical is 20 % lower on Metal1).
+# corner of the kit's Magic extraction file (typical is about 20 % lower).
 # The high corner is taken because every row on these figures is a maximum.
 #
 #                 name         drawn       text         ohm/sq
@@ -136,12 +135,8 @@ class Drawing:
     dbu: float
     labels: list = field(default_factory=list)
 
-    def index(self, layer):
-        found = self.layout.find_layer(*layer)
-        return found
-
     def region(self, layer):
-        index = self.index(layer)
+        index = self.layout.find_layer(*layer)
         if index is None:
             return db.Region()
         region = db.Region(self.top.begin_shapes_rec(index))
@@ -244,11 +239,12 @@ def spacing_margins(drawing):
         else:
             figures[figure] = SPACING_WINDOW_UM
             if wide.is_empty():
-                reason = f"no {metal} wider than {width:g} um"
+                reason = f"no {metal} is wider than {width:g} um"
             else:
-                reason = f"no {metal} beside a line wider than {width:g} um over a run above {run:g} um"
-            notes.append(f"{figure}: {reason} within {window:g} um, so the margin printed is the "
-                         f"search window of {SPACING_WINDOW_UM:g} um, a lower bound")
+                reason = (f"no {metal} lies within {window:g} um of a line wider than {width:g} um "
+                          f"over a run above {run:g} um")
+            notes.append(f"{figure}: {reason}, so the margin printed is the search window of "
+                         f"{SPACING_WINDOW_UM:g} um, a lower bound")
     return figures, notes
 
 
@@ -365,12 +361,13 @@ def diffusion_contacts(drawing):
 # cell joins its neighbours through Rs times centre distance over shared edge,
 # and each cut joins the cells under it in both metals through half its
 # resistance on either side, shared by area. A terminal is its contact cuts'
-# Metal1 cells tied together. The solve is exact for a straight strip; corner
-# and current-spreading error is below 1 % at this grid, and a slanted edge is
-# followed by the cell centres.
+# Metal1 cells tied together, so the contacts themselves are not counted. The
+# solve is exact for a straight strip. On the
+# drawn ladder a grid of half this pitch moved the legs by about 0.001 ohm and
+# the links by 0.6 %. A slanted edge is followed by the cell centres.
 
 GRID_UM = 0.5
-SOLVE_TOLERANCE = 1e-10
+SOLVE_TOLERANCE = 1e-8
 SOLVE_ITERATIONS = 200000
 
 
@@ -433,7 +430,7 @@ def boxes(region):
     return [polygon.bbox() for polygon in region.each()]
 
 
-def net_resistance(metal, cuts, terminal_a, terminal_b, dbu, grid_um=GRID_UM):
+def net_resistance(metal, cuts, terminal_a, terminal_b, dbu, grid_um=GRID_UM, notes=None):
     """Ohm between two terminals (Regions of contact cuts on Metal1) of one net,
     through its metal (metal name -> Region) and vias (via name -> Region)."""
     step = max(1, int(round(grid_um / dbu)))
@@ -478,19 +475,22 @@ def net_resistance(metal, cuts, terminal_a, terminal_b, dbu, grid_um=GRID_UM):
 
     # via cuts
     for via, _, below, above, ohm, size in VIAS:
-        if below not in grids or above not in grids:
-            continue
         for box in via_boxes[via]:
             area = box.width() * box.height() * dbu * dbu
             cut_ohm = ohm * size * size / area
+            landing = {name: grids[name].cells_under(box) if name in grids else [] for name in (below, above)}
+            bare = [name for name, cells in landing.items() if not cells]
+            if bare:
+                # A cut with metal on one side only carries no current, and
+                # DRC reports it, so it is left out here with a note.
+                if notes is not None:
+                    notes.append((via, bare[0], box.center().x * dbu, box.center().y * dbu))
+                continue
             node = total
             total += 1
             for name in (below, above):
                 grid, ids = grids[name], offsets[name]
-                cells = grid.cells_under(box)
-                if not cells:
-                    raise LayoutRuleError(f"{via} cut at ({box.center().x * dbu:.2f}, "
-                                          f"{box.center().y * dbu:.2f}) um has no {name} of its net")
+                cells = landing[name]
                 weights = np.array([grid.dx[i] * grid.dy[j] for i, j in cells])
                 weights /= weights.sum()
                 first.append(np.full(len(cells), node))
@@ -588,7 +588,7 @@ def union(regions):
     return out
 
 
-def ladder_resistances(drawing, nets, grid_um=GRID_UM):
+def ladder_resistances(drawing, nets, grid_um=GRID_UM, notes=None):
     missing = [name for name in LADDER_NETS if name not in nets]
     if missing:
         raise LayoutRuleError("no metal net labelled " + ", ".join(missing)
@@ -620,9 +620,18 @@ def ladder_resistances(drawing, nets, grid_um=GRID_UM):
     def resistance(name, terminal_a, terminal_b):
         net = nets[name]
         try:
-            return net_resistance(net.metal, net.cuts, terminal_a, terminal_b, drawing.dbu, grid_um)
+            found = []
+            ohm = net_resistance(net.metal, net.cuts, terminal_a, terminal_b, drawing.dbu, grid_um, found)
         except LayoutRuleError as error:
             raise LayoutRuleError(f"net {name}: {error}") from None
+        if notes is not None:
+            for via, bare in sorted({(via, bare) for via, bare, _, _ in found}):
+                places = sorted({(x, y) for v, b, x, y in found if (v, b) == (via, bare)})
+                line = (f"net {name}: {len(places)} {via} cuts with no {bare} of the net over them carry "
+                        f"no current (first at {places[0][0]:.2f}, {places[0][1]:.2f} um)")
+                if line not in notes:
+                    notes.append(line)
+        return ohm
 
     switch_contacts = diffusion_contacts(drawing)
     legs, parts = {}, {}
@@ -754,7 +763,7 @@ def measure(gds, netlist, cell=CELL, grid_um=GRID_UM):
     figures, notes = [], []
 
     nets = trace_nets(drawing)
-    legs, _, links = ladder_resistances(drawing, nets, grid_um)
+    legs, _, links = ladder_resistances(drawing, nets, grid_um, notes)
     for leg in LEGS:
         figures.append((f"leg_ohm_{leg}", legs[leg]))
     figures.append(("leg_spread_ohm", max(legs.values()) - min(legs.values())))

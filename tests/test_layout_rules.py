@@ -217,6 +217,15 @@ def test_metal2_strip_through_via_arrays():
     assert ohm == pytest.approx(expected, rel=0.01)
 
 
+def test_cut_with_no_metal_above_is_left_out_with_a_note():
+    metal = {"Metal1": region((0, 0, 100, 1))}
+    cuts = {"Via1": region((50.405, 0.405, 50.595, 0.595))}
+    notes = []
+    ohm = rules.net_resistance(metal, cuts, terminal(0, 0, 0.16, 1), terminal(99.84, 0, 100, 1), DBU, notes=notes)
+    assert ohm == pytest.approx(0.135 * 99.68, rel=1e-6)
+    assert notes == [("Via1", "Metal2", pytest.approx(50.5), pytest.approx(0.5))]
+
+
 def test_open_net_fails():
     metal = {"Metal1": region((0, 0, 10, 1), (12, 0, 20, 1))}
     with pytest.raises(rules.LayoutRuleError, match="not joined"):
@@ -463,7 +472,7 @@ def test_no_wide_line_prints_the_window_with_a_note(tmp_path):
     sheet.box("metal4", 0, 0.5, 20, 0.8)
     margins, notes = rules.spacing_margins(rules.read_drawing(sheet.write(tmp_path / "narrow.gds")))
     assert margins["m4e_margin_um"] == rules.SPACING_WINDOW_UM
-    assert any("no Metal4 wider than 0.39 um" in note for note in notes)
+    assert any("no Metal4 is wider than 0.39 um" in note for note in notes)
 
 
 def test_spacing_break_through_the_command(clean, tmp_path):

@@ -97,6 +97,30 @@ linearity code is `gilrung/linearity.py`, and
 `python3 -m gilrung.linearity FILE` prints DNL and INL of a file of
 `code voltage` lines.
 
+The layout rule code is `gilrung/layout_rules.py`. It reads the drawn ladder
+and its extracted netlist, traces each labelled net through the metal stack
+to the rppd and switch contacts, and solves the wiring resistance of every
+leg and link from the drawn shapes. Sheet and via resistances are the tech
+LEF's, which equal the kit's high-resistance corner.
+`python3 -m gilrung.layout_rules GDS --netlist NETLIST` prints the figures
+below and fails with a message when an input, the cell, a ladder label or a
+recognisable rppd unit is missing.
+
+| Figure | Meaning |
+|---|---|
+| leg_ohm_7 to leg_ohm_0, leg_ohm_term | Metal and via resistance along the leg, from its unit's terminal on the ladder node to the switch contacts |
+| leg_spread_ohm | Largest leg less smallest leg |
+| link_max_ohm | Largest resistance of n6 to n1 between its two series-unit terminals |
+| lu_distance_um | Largest distance from N+ Activ outside an n-well to a substrate tie (LU.b) |
+| m1e_margin_um to m5f_margin_um, tm2br_margin_um | Smallest space less the required space under M1.e, M1.f, M2.e to M5.f and TM2.bR |
+| ports_unlabelled | Ports of the extracted `.subckt` with no text label in the top cell |
+
+A spacing rule with no qualifying pair within 2 um beyond its required space
+prints 2 um, a lower bound, and a note line says so. With `--link-limit` the
+script prints the resistance in one series link that moves some code's DNL by
+0.05 LSB in a nodal model of the ladder with its 10 ohm VREF source
+(12.2 ohm, beside the MSB series unit).
+
 The CPU time of each bench in that run, taken from the start and end of each
 run log, is given below. The dc bench dominates, because its warm-started
 sweep falls back to gmin stepping at many codes at -40 C.
