@@ -362,9 +362,9 @@ def diffusion_contacts(drawing):
 # and each cut joins the cells under it in both metals through half its
 # resistance on either side, shared by area. A terminal is its contact cuts'
 # Metal1 cells tied together, so the contacts themselves are not counted. The
-# solve is exact for a straight strip. On the
-# drawn ladder a grid of half this pitch moved the legs by about 0.001 ohm and
-# the links by 0.6 %. A slanted edge is followed by the cell centres.
+# solve is exact for a straight strip. On the drawn ladder a grid of half this
+# pitch moved the legs by about 0.001 ohm and the links by 0.6 %. A slanted
+# edge is followed by the cell centres.
 
 GRID_UM = 0.5
 SOLVE_TOLERANCE = 1e-8
