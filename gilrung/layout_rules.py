@@ -4,9 +4,14 @@
 
 import argparse
 import math
+import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+# Hold OpenBLAS to one thread before numpy loads. Its threaded dot products in
+# the solve took every core and ran slower than one thread.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np
 import klayout.db as db
