@@ -124,60 +124,4 @@ xup0p     sw0  qb0  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
 xdown0n   sw0  qb0  vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
 xdown0p   sw0  q0   vss   vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1
 
-* ----------------------------------------------------------------------------
-* Wire load estimates
-* ----------------------------------------------------------------------------
-* Estimates for a row of 29 units about 160 um wide, until the extracted
-* ladder replaces them. Ladder nodes and leg midpoints carry a cross-row link
-* in wide stacked metal, switch nodes a short local strap, VREF a bus along
-* the switch row, q and qb a run from the level shifters to the gates.
-
-xwire_vdac     vdac     vss  cparasitic c=25f
-xwire_n6       n6       vss  cparasitic c=15f
-xwire_n5       n5       vss  cparasitic c=15f
-xwire_n4       n4       vss  cparasitic c=15f
-xwire_n3       n3       vss  cparasitic c=15f
-xwire_n2       n2       vss  cparasitic c=15f
-xwire_n1       n1       vss  cparasitic c=15f
-xwire_n0       n0       vss  cparasitic c=15f
-
-xwire_mid7     mid7     vss  cparasitic c=15f
-xwire_mid6     mid6     vss  cparasitic c=15f
-xwire_mid5     mid5     vss  cparasitic c=15f
-xwire_mid4     mid4     vss  cparasitic c=15f
-xwire_mid3     mid3     vss  cparasitic c=15f
-xwire_mid2     mid2     vss  cparasitic c=15f
-xwire_mid1     mid1     vss  cparasitic c=15f
-xwire_mid0     mid0     vss  cparasitic c=15f
-xwire_midterm  midterm  vss  cparasitic c=15f
-
-xwire_sw7      sw7      vss  cparasitic c=10f
-xwire_sw6      sw6      vss  cparasitic c=10f
-xwire_sw5      sw5      vss  cparasitic c=10f
-xwire_sw4      sw4      vss  cparasitic c=10f
-xwire_sw3      sw3      vss  cparasitic c=10f
-xwire_sw2      sw2      vss  cparasitic c=10f
-xwire_sw1      sw1      vss  cparasitic c=10f
-xwire_sw0      sw0      vss  cparasitic c=10f
-xwire_swterm   swterm   vss  cparasitic c=10f
-
-xwire_vref     vref     vss  cparasitic c=40f
-
-xwire_q7       q7       vss  cparasitic c=20f
-xwire_q6       q6       vss  cparasitic c=20f
-xwire_q5       q5       vss  cparasitic c=20f
-xwire_q4       q4       vss  cparasitic c=20f
-xwire_q3       q3       vss  cparasitic c=20f
-xwire_q2       q2       vss  cparasitic c=20f
-xwire_q1       q1       vss  cparasitic c=20f
-xwire_q0       q0       vss  cparasitic c=20f
-xwire_qb7      qb7      vss  cparasitic c=20f
-xwire_qb6      qb6      vss  cparasitic c=20f
-xwire_qb5      qb5      vss  cparasitic c=20f
-xwire_qb4      qb4      vss  cparasitic c=20f
-xwire_qb3      qb3      vss  cparasitic c=20f
-xwire_qb2      qb2      vss  cparasitic c=20f
-xwire_qb1      qb1      vss  cparasitic c=20f
-xwire_qb0      qb0      vss  cparasitic c=20f
-
 .ends gilrung_ladder
