@@ -1,0 +1,39 @@
+# ----------------------------------------------------------------------------
+# plot_layout.py    Picture of the drawn ladder for the docs
+# ----------------------------------------------------------------------------
+#
+# doc/ladder_layout.png was drawn by
+#   $PYTHON_EXE layout/plot_layout.py build/gds/gilrung_ladder.gds doc/ladder_layout.png
+# after `make layout` on the same revision.
+
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+WIDTH  = 700       # pixels
+HEIGHT = 1100      # pixels
+
+
+def main(gds, png):
+    layer_file = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(gds, True)
+    view.load_layer_props(layer_file)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, WIDTH, HEIGHT)
+    size = db.Layout()
+    size.read(gds)
+    box = size.top_cell().dbbox()
+    print(f"{png}: {box.width():.1f} um x {box.height():.1f} um")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_layout.py GDS PNG")
+    main(sys.argv[1], sys.argv[2])
