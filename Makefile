@@ -3,12 +3,25 @@
 # ----------------------------------------------------------------------------
 
 CONFIG  := signoff/gilrung.toml
+LADDER  := signoff/gilrung_ladder.toml
 BENCHES := dc settle loop startup pad current psrr function lshift
 PYTHON  ?= python3
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all sim check signoff pending test clean
+.PHONY: all layout layout-png sim check signoff pending test clean
 
 all: check
+
+# ----------------------------------------------------------------------------
+# Ladder layout
+# ----------------------------------------------------------------------------
+# The GDS is rebuilt every time, because a patched copy of the script must
+# never meet a GDS drawn from the clean one.
+layout:
+	$(KLAYOUT) -zz -r layout/ladder.py
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/plot_layout.py build/gds/gilrung_ladder.gds doc/ladder_layout.png
 
 # ----------------------------------------------------------------------------
 # Typical-corner benches
@@ -24,8 +37,9 @@ sim:
 # ----------------------------------------------------------------------------
 # The pending list and the linearity cases are printed whatever the verdict,
 # and the target then fails if the sign-off run did.
-check:
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+check: layout
+	@status=0; signoff run $(LADDER) || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
@@ -33,7 +47,8 @@ check:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	signoff run $(LADDER)
 	signoff run $(CONFIG)
 
 pending:

@@ -17,26 +17,26 @@ rref   vref_src vref 10
 * ----------------------------------------------------------------------------
 * Code generation
 * ----------------------------------------------------------------------------
-* The swept source is the code. Each bit is cut out of it by a behavioural
-* source and driven into the macro through a stdcell buffer, so the pins see
-* the logic supply's own levels and output resistance.
-*
-* Between two codes the bits change one at a time, bit k at an eighth of a
-* code times k+1, and the sweep steps by an eighth. A latch then flips alone
-* at each step, which is where a warm-started operating point converges.
-* Several shifters flipping in one step stalled the sweep at major carries.
-.func staggered(x, delay) = floor(x - delay) + 1
+* The swept source is a step index, and the code applied at step n is its
+* Gray code, n xor n/2. Each bit is cut out by a behavioural source and
+* driven into the macro through a stdcell buffer, so the pins see the logic
+* supply's own levels and output resistance. Exactly one bit and one level
+* shifter change from each step to the next. A latch then flips alone at each step, which is
+* where a warm-started operating point converges, and the sweep needs only
+* 256 points. Bit k of the Gray code is bit k+1 of n + 2^k. The half offset
+* keeps floor() away from exact integers.
 .func bit(value, weight) = floor(value/weight) - 2*floor(value/(2*weight))
+.func gray(index, weight) = bit(index + 0.5 + weight, 2*weight)
 
 vcode  code 0 0
-bbit7  s7 0 v = {vdd_lv} * bit(staggered(v(code), 1.000), 128)
-bbit6  s6 0 v = {vdd_lv} * bit(staggered(v(code), 0.875), 64)
-bbit5  s5 0 v = {vdd_lv} * bit(staggered(v(code), 0.750), 32)
-bbit4  s4 0 v = {vdd_lv} * bit(staggered(v(code), 0.625), 16)
-bbit3  s3 0 v = {vdd_lv} * bit(staggered(v(code), 0.500), 8)
-bbit2  s2 0 v = {vdd_lv} * bit(staggered(v(code), 0.375), 4)
-bbit1  s1 0 v = {vdd_lv} * bit(staggered(v(code), 0.250), 2)
-bbit0  s0 0 v = {vdd_lv} * bit(staggered(v(code), 0.125), 1)
+bbit7  s7 0 v = {vdd_lv} * gray(v(code), 128)
+bbit6  s6 0 v = {vdd_lv} * gray(v(code), 64)
+bbit5  s5 0 v = {vdd_lv} * gray(v(code), 32)
+bbit4  s4 0 v = {vdd_lv} * gray(v(code), 16)
+bbit3  s3 0 v = {vdd_lv} * gray(v(code), 8)
+bbit2  s2 0 v = {vdd_lv} * gray(v(code), 4)
+bbit1  s1 0 v = {vdd_lv} * gray(v(code), 2)
+bbit0  s0 0 v = {vdd_lv} * gray(v(code), 1)
 vten   st 0 0
 
 xdrivers s7 s6 s5 s4 s3 s2 s1 s0 st c7 c6 c5 c4 c3 c2 c1 c0 ten vdd_lv 0
@@ -60,7 +60,7 @@ save v(out) v(xdut.vdac) v(vdd) v(vref)
 + @n.xdut.xbuffer.xdriver.nsg13_hv_nmos[vsat] @n.xdut.xbuffer.xsource.nsg13_hv_pmos[vsat]
 + v(xdut.q7) v(xdut.q6) v(xdut.q5) v(xdut.q4) v(xdut.q3) v(xdut.q2) v(xdut.q1) v(xdut.q0)
 + v(xdut.qb7) v(xdut.qb6) v(xdut.qb5) v(xdut.qb4) v(xdut.qb3) v(xdut.qb2) v(xdut.qb1) v(xdut.qb0)
-dc vcode 0 255 0.125
+dc vcode 0 255 1
 
 * latch states
 * A failed operating point can leave a latch between its rails. Every q and
@@ -81,39 +81,57 @@ end
 echo "latch_margin_v = $&worst"
 
 * sweep records
-* Whole codes are every eighth point. A short sweep stops the run.
-if length(v(out)) ne 2041
-  echo "sweep_error: the sweep stopped before code 255"
+* Each step is written with the code that it applied, and the linearity code
+* sorts them. A short sweep stops the run.
+if length(v(out)) ne 256
+  echo "sweep_error: the sweep stopped before its last step"
   quit 1
 end
 shell rm -f ladder.txt output.txt
-let code = 0
-while code le 255
-  let point = 8*code
-  let ladder = v(xdut.vdac)[point]
-  let output = v(out)[point]
-  echo "$&code $&ladder" >> ladder.txt
-  echo "$&code $&output" >> output.txt
-  let code = code + 1
+let step = 0
+let at48 = -1
+let at255 = -1
+while step le 255
+  let applied = 0
+  let weight = 1
+  while weight le 128
+    let applied = applied + weight*(floor((step + 0.5 + weight)/(2*weight)) - 2*floor((step + 0.5 + weight)/(4*weight)))
+    let weight = 2*weight
+  end
+  if applied eq 48
+    let at48 = step
+  end
+  if applied eq 255
+    let at255 = step
+  end
+  let ladder = v(xdut.vdac)[step]
+  let output = v(out)[step]
+  echo "$&applied $&ladder" >> ladder.txt
+  echo "$&applied $&output" >> output.txt
+  let step = step + 1
+end
+if (at48 lt 0) or (at255 lt 0)
+  echo "sweep_error: codes 48 and 255 were not both applied"
+  quit 1
 end
 
 * saturation margins
 * vds less vdsat of the buffer devices whose headroom binds at one end
-let tail48    = @n.xdut.xbuffer.xtail.nsg13_hv_pmos[vsat][8*48]
-let tail255   = @n.xdut.xbuffer.xtail.nsg13_hv_pmos[vsat][8*255]
-let input48   = @n.xdut.xbuffer.xinput_p.nsg13_hv_pmos[vsat][8*48]
-let input255  = @n.xdut.xbuffer.xinput_p.nsg13_hv_pmos[vsat][8*255]
-let driver48  = @n.xdut.xbuffer.xdriver.nsg13_hv_nmos[vsat][8*48]
-let driver255 = @n.xdut.xbuffer.xdriver.nsg13_hv_nmos[vsat][8*255]
-let source48  = @n.xdut.xbuffer.xsource.nsg13_hv_pmos[vsat][8*48]
-let source255 = @n.xdut.xbuffer.xsource.nsg13_hv_pmos[vsat][8*255]
+let tail48    = @n.xdut.xbuffer.xtail.nsg13_hv_pmos[vsat][at48]
+let tail255   = @n.xdut.xbuffer.xtail.nsg13_hv_pmos[vsat][at255]
+let input48   = @n.xdut.xbuffer.xinput_p.nsg13_hv_pmos[vsat][at48]
+let input255  = @n.xdut.xbuffer.xinput_p.nsg13_hv_pmos[vsat][at255]
+let driver48  = @n.xdut.xbuffer.xdriver.nsg13_hv_nmos[vsat][at48]
+let driver255 = @n.xdut.xbuffer.xdriver.nsg13_hv_nmos[vsat][at255]
+let source48  = @n.xdut.xbuffer.xsource.nsg13_hv_pmos[vsat][at48]
+let source255 = @n.xdut.xbuffer.xsource.nsg13_hv_pmos[vsat][at255]
 echo "margin_tail_v = $&tail48 at code 48, $&tail255 at code 255"
 echo "margin_input_v = $&input48 at code 48, $&input255 at code 255"
 echo "margin_driver_v = $&driver48 at code 48, $&driver255 at code 255"
 echo "margin_source_v = $&source48 at code 48, $&source255 at code 255"
 
 * offset and reference drop
-let offset = (v(out)[8*48] - 48*1.2/256)*1000
+let offset = (v(out)[at48] - 48*1.2/256)*1000
 echo "offset48_mv = $&offset"
 let dip = (1.2 - vecmin(v(vref)))*1000
 echo "vref_drop_max_mv = $&dip"
