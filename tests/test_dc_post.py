@@ -90,3 +90,32 @@ def test_unset_run_folder_fails():
     result = run_post(None)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Ladder bench
+# ----------------------------------------------------------------------------
+
+def run_ladder_post(folder):
+    environment = dict(os.environ)
+    environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, str(SCRIPT), "--ladder"], env=environment,
+                          capture_output=True, text=True, check=False)
+
+
+def test_ladder_mode_reads_the_ladder_alone(tmp_path):
+    write_sweep(tmp_path / "ladder.txt", {64: +0.35})
+    result = run_ladder_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["dnl_lsb"] == pytest.approx(0.35, abs=1e-5)
+    assert values["dnl_worst_code"] in (64, 65)
+    assert "inl_lsb" not in values
+
+
+def test_ladder_mode_missing_sweep_fails(tmp_path):
+    write_sweep(tmp_path / "output.txt", {})
+    result = run_ladder_post(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "ladder.txt" in result.stderr
