@@ -55,6 +55,9 @@ xladder vref vdac q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 vdd 0
 * ----------------------------------------------------------------------------
 * Whole codes are every eighth point. A short sweep stops the run, so that
 * the post script never reads a partial record.
+*
+* The record is written by wrdata from a plot of its own, because echo rounds
+* to six digits (10 uV, 0.002 LSB), which hides a termination step of 0.1 um.
 
 .control
 save v(vdac) v(vref)
@@ -65,19 +68,22 @@ if length(v(vdac)) ne 2041
   quit 1
 end
 
-shell rm -f ladder.txt
-let code = 0
-while code le 255
-  let point = 8*code
-  let ladder = v(vdac)[point]
-  echo "$&code $&ladder" >> ladder.txt
-  let code = code + 1
-end
-
 let full = v(vdac)[8*255]*1000
 let dip = (1.2 - vecmin(v(vref)))*1000
 echo "vdac_full_mv = $&full"
 echo "vref_drop_max_mv = $&dip"
+
+set sweep = $curplot
+setplot new
+let code = vector(256)
+let ladder = vector(256)
+let index = 0
+while index le 255
+  let ladder[index] = {$sweep}.v(vdac)[8*index]
+  let index = index + 1
+end
+shell rm -f ladder.txt
+wrdata ladder.txt ladder
 .endc
 
 .end
