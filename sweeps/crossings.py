@@ -96,8 +96,7 @@ def plan(corners, benches, settings):
             else:
                 runs.append(Run(corner, bench, bench, "own"))
 
-    # longest first, so that the dc runs do not trail at the end
-    return sorted(runs, key=lambda run: run.bench != "dc")
+    return runs
 
 
 def execute(run, config):
@@ -201,11 +200,17 @@ def write_doc(runs, settings, rows, command, started):
         "==========",
         "",
         "Each figure below is judged by signoff against the limit of the",
-        "specification's row, or of the design's own row for the level shifter and",
-        "the test-mode phase margin. The condition is the crossing's own supply and",
-        "temperature unless the table names another. The pad row is defined at",
-        "125 C, so it is also run at 125 C at the cold crossings, and the level",
-        "shifter's own row sets 3.6 V, 1.08 V and -40 C, so it is run there too.",
+        "specification's row, or of the design's own row for the level shifter, the",
+        "test-mode phase margin and the latch margin. The condition is the",
+        "crossing's own supply and temperature unless the table names another. The",
+        "pad row is defined at 125 C, so it is also run at 125 C at the cold",
+        "crossings, and the level shifter's own row sets 3.6 V, 1.08 V and -40 C,",
+        "so it is run there too. The dc bench runs once, at the crossing's own",
+        "temperature.",
+        "",
+        "Note that the dc bench writes its sweep records with six significant",
+        "digits (10 uV near full scale), so its DNL and INL figures carry up to",
+        "0.002 LSB of rounding.",
         "",
         "The results are given in the following table.",
         "",
@@ -248,8 +253,8 @@ def write_doc(runs, settings, rows, command, started):
         "",
         f"   signoff sim {CONFIG} BENCH --corner CROSSING -j 1 --out {OUT}/CROSSING/RUN",
         "",
-        f"The {len(runs)} runs took {sum(run.seconds for run in runs) / 60:.1f} minutes of wall",
-        "time in total, each on one core.",
+        f"The {len(runs)} runs took {sum(run.seconds for run in runs) / 60:.1f} minutes in total,"
+        " each on one core.",
     ]
     if failed:
         lines += ["", "These runs exited with an error, so their figures are missing or void:", ""]
@@ -289,9 +294,11 @@ def main(argv=None):
                                                               (argv if argv is not None else sys.argv[1:])])
     started = datetime.date.today().isoformat()
     runs = plan(corners, benches, settings)
+
+    # dc runs first, so that the longest runs do not trail at the end
+    queue = sorted(runs, key=lambda run: run.bench != "dc")
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        runs = list(pool.map(lambda run: execute(run, CONFIG), runs))
-    runs.sort(key=lambda run: (corners.index(run.corner), benches.index(run.bench), run.label))
+        list(pool.map(lambda run: execute(run, CONFIG), queue))
 
     if not arguments.no_doc:
         write_doc(runs, settings, rows, command, started)
