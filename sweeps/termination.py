@@ -20,10 +20,20 @@ from gilrung.linearity import LinearityError, measure, read_sweep  # noqa: E402
 DECK = ROOT / "benches" / "ladder.sp"
 RECORD = "termination.csv"
 
-# Corrections in um: 0.1 um over +-1 um, 0.02 um near the optimum
-COARSE = [round(0.1 * step, 2) for step in range(-10, 11)]
-FINE = [round(0.02 * step, 2) for step in range(-10, 21)]
-CORRECTIONS = sorted(set(COARSE) | set(FINE))
+# Corrections in um. The optimum lies near +7 um, well beyond +-1 um,
+# so 0.1 um steps over +-1 um are followed by 0.5 um steps to +10 um and
+# 0.1 um steps again from +6 to +7.5 um.
+NEAR_ZERO = [round(0.1 * step, 2) for step in range(-10, 11)]
+WIDE = [round(0.5 * step, 2) for step in range(2, 21)]
+NEAR_OPTIMUM = [round(0.1 * step, 2) for step in range(60, 76)]
+CORRECTIONS = sorted(set(NEAR_ZERO) | set(WIDE) | set(NEAR_OPTIMUM))
+
+# The MSB transition, where mismatch puts the largest DNL
+MSB_CODE = 128
+
+# Cases the summary needs: every locked corner at both temperature ends
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+TEMPERATURES = [-40.0, 125.0]
 
 PARAMETER = re.compile(r"^(\s*\.param\s+termination_dl\s*=\s*)(\S+)(.*)$", re.MULTILINE)
 
@@ -77,13 +87,14 @@ def simulate(folder, header, netlist, correction):
     return result.dnl
 
 
-def run_bench():
+def run_bench(corrections):
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
         netlist_path = os.environ["SIGNOFF_NETLIST"]
         corner = os.environ["SIGNOFF_CORNER"]
         temperature = os.environ["SIGNOFF_TEMP"]
+        sample = os.environ.get("SIGNOFF_SEED", "")
     except KeyError as missing:
         print(f"termination: {missing} is not set, run it through signoff", file=sys.stderr)
         return 2
@@ -91,7 +102,7 @@ def run_bench():
     netlist = Path(netlist_path).read_text()
     records = []
     try:
-        for correction in CORRECTIONS:
+        for correction in corrections:
             dnl = simulate(folder, header, netlist, correction)
             records.append((correction, dnl))
             print(f"dnl_{label(correction)}_lsb = {dnl.magnitude:.6f}", flush=True)
@@ -101,10 +112,13 @@ def run_bench():
 
     with open(folder / RECORD, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", "temp", "correction_um", "dnl_lsb", "dnl_signed", "code"])
+        writer.writerow(["corner", "temp", "sample", "correction_um", "dnl_lsb", "dnl_signed",
+                         "code", "dnl_msb"])
         for correction, dnl in records:
-            writer.writerow([corner, temperature, f"{correction:.2f}", f"{dnl.magnitude:.6f}",
-                             f"{dnl.worst:+.6f}", dnl.worst_code])
+            writer.writerow([corner, temperature, sample, f"{correction:.2f}",
+                             f"{dnl.magnitude:.6f}",
+                             f"{dnl.worst:+.6f}", dnl.worst_code,
+                             f"{dnl.values[MSB_CODE]:+.6f}"])
 
     best, best_dnl = min(records, key=lambda record: record[1].magnitude)
     zero = dict(records)[0.0]
@@ -118,39 +132,61 @@ def run_bench():
 # Summary over every run
 # ----------------------------------------------------------------------------
 
-def summarise(folders, command):
+def summarise(folder, command, bench="termination", expected=None):
+    # Each figure is the worst over the mismatch samples of its case, if any.
     table = {}
+    msb = {}
     cases = []
-    for path in sorted(set(folders)):
+    runs = sorted(path for path in Path(folder).glob(f"spec/{bench}/*") if path.is_dir())
+    empty = [path.name for path in runs if not (path / RECORD).is_file()]
+    if empty:
+        print(f"termination: runs with no sweep record: {', '.join(empty)}", file=sys.stderr)
+        return 1
+    grids = {}
+    for path in (run / RECORD for run in runs):
         with open(path, newline="") as handle:
-            for record in csv.DictReader(handle):
-                case = (record["corner"], float(record["temp"]))
-                if case not in cases:
-                    cases.append(case)
-                table[(case, float(record["correction_um"]))] = float(record["dnl_lsb"])
+            records = list(csv.DictReader(handle))
+        grids[path.parent.name] = {float(record["correction_um"]) for record in records}
+        for record in records:
+            case = (record["corner"], float(record["temp"]))
+            if case not in cases:
+                cases.append(case)
+            key = (case, float(record["correction_um"]))
+            table[key] = max(table.get(key, 0.0), float(record["dnl_lsb"]))
+            msb[key] = max(msb.get(key, 0.0), abs(float(record["dnl_msb"])))
     if not cases:
-        print("termination: no sweep records found", file=sys.stderr)
+        print(f"termination: no sweep records under {folder}", file=sys.stderr)
         return 1
 
+    if expected is None:
+        expected = [(corner, temperature) for corner in CORNERS for temperature in TEMPERATURES]
+    absent = [case for case in expected if case not in cases]
+    if absent:
+        print("termination: no sweep record for " + ", ".join(
+            f"{corner} at {temperature:g} C" for corner, temperature in absent), file=sys.stderr)
+        return 1
+    cases = expected
+
     corrections = sorted({correction for _, correction in table})
-    incomplete = [(case, correction) for case in cases for correction in corrections
-                  if (case, correction) not in table]
-    if incomplete:
-        print(f"termination: {len(incomplete)} records missing, first {incomplete[0]}",
-              file=sys.stderr)
+    ragged = [name for name, grid in grids.items() if grid != set(corrections)]
+    if ragged:
+        print(f"termination: runs missing corrections: {', '.join(ragged)}", file=sys.stderr)
         return 1
 
     worst = {correction: max(table[(case, correction)] for case in cases)
              for correction in corrections}
+    worst_msb = {correction: max(msb[(case, correction)] for case in cases)
+                 for correction in corrections}
     best = min(corrections, key=lambda correction: worst[correction])
-    step = min(abs(a - b) for a, b in zip(corrections, corrections[1:]))
+    nearest = sorted(corrections, key=lambda correction: abs(correction - best))[1:3]
+    step = min(abs(correction - best) for correction in nearest)
 
-    header = ["Correction (um)"] + [f"{corner}, {temp:g} C" for corner, temp in cases] + ["Worst"]
+    header = ["Correction (um)"] + [f"{corner}, {temp:g} C" for corner, temp in cases] + ["Worst", f"Code {MSB_CODE}"]
     rows = []
     for correction in corrections:
         rows.append([f"{correction:+.2f}"]
                     + [f"{table[(case, correction)]:.4f}" for case in cases]
-                    + [f"{worst[correction]:.4f}"])
+                    + [f"{worst[correction]:.4f}", f"{worst_msb[correction]:.4f}"])
     widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
     print(rule)
@@ -163,6 +199,8 @@ def summarise(folders, command):
     print(f"best_correction_um = {best:+.2f}")
     print(f"worst_dnl_best_lsb = {worst[best]:.4f}")
     print(f"worst_dnl_zero_lsb = {worst[0.0]:.4f}")
+    print(f"worst_msb_dnl_best_lsb = {worst_msb[best]:.4f}")
+    print(f"worst_msb_dnl_zero_lsb = {worst_msb[0.0]:.4f}")
     if abs(best) <= step:
         print(f"note: the best correction is zero within the sweep step of {step:.2f} um")
     print(f"command: {command}")
@@ -176,13 +214,37 @@ def summarise(folders, command):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Termination-leg correction sweep.")
-    parser.add_argument("--summary", nargs="+", metavar="CSV",
-                        help="combine the sweep records of finished runs")
+    parser.add_argument("--corrections", metavar="UM,UM",
+                        help="these corrections in place of the sweep grid")
+    parser.add_argument("--summary", metavar="FOLDER",
+                        help="combine the sweep records of a finished signoff sim")
+    parser.add_argument("--bench", default="termination",
+                        help="bench whose records the summary reads")
+    parser.add_argument("--cases", metavar="CORNER:TEMP,...",
+                        help="cases the summary needs, in place of every locked corner at -40 and 125 C")
     arguments = parser.parse_args(argv)
+
     if arguments.summary:
-        command = " ".join(["python3", "sweeps/termination.py", "--summary"] + arguments.summary)
-        return summarise(arguments.summary, command)
-    return run_bench()
+        expected = None
+        if arguments.cases:
+            expected = []
+            for item in arguments.cases.split(","):
+                corner, _, temperature = item.partition(":")
+                expected.append((corner, float(temperature)))
+        words = ["python3", "sweeps/termination.py", "--summary", arguments.summary]
+        if arguments.bench != "termination":
+            words += ["--bench", arguments.bench]
+        if arguments.cases:
+            words += ["--cases", arguments.cases]
+        return summarise(arguments.summary, " ".join(words), arguments.bench, expected)
+
+    corrections = CORRECTIONS
+    if arguments.corrections:
+        corrections = [round(float(value), 2) for value in arguments.corrections.split(",")]
+        if 0.0 not in corrections:
+            print("termination: the corrections must include 0", file=sys.stderr)
+            return 2
+    return run_bench(corrections)
 
 
 if __name__ == "__main__":

@@ -23,11 +23,11 @@ def write_runs(folder, dnl, cases=CASES, corrections=(-0.2, 0.0, 0.2, 0.4)):
         run.mkdir(parents=True)
         with open(run / termination.RECORD, "w", newline="") as handle:
             writer = csv.writer(handle)
-            writer.writerow(["corner", "temp", "correction_um", "dnl_lsb", "dnl_signed", "code",
-                             "dnl_msb"])
+            writer.writerow(["corner", "temp", "sample", "correction_um", "dnl_lsb",
+                             "dnl_signed", "code", "dnl_msb"])
             for correction in corrections:
                 value = dnl(corner, temperature, correction)
-                writer.writerow([corner, temperature, f"{correction:.2f}", f"{value:.6f}",
+                writer.writerow([corner, temperature, "", f"{correction:.2f}", f"{value:.6f}",
                                  f"{value:+.6f}", 128, f"{-value:+.6f}"])
 
 
@@ -131,3 +131,21 @@ def test_copy_without_parameter_fails():
 def test_copy_with_two_parameters_fails():
     with pytest.raises(ValueError):
         termination.ladder_copy(NETLIST + ".param termination_dl = 1\n", 0.1)
+
+
+def test_worst_sample_counts(tmp_path, capsys):
+    # A second mismatch sample of tt at -40 C is far worse at +0.4 um only,
+    # so the best moves away from it, whichever folder is read first.
+    write_runs(tmp_path, lambda corner, temperature, correction: 0.1 + abs(correction - 0.4))
+    sample = tmp_path / "spec" / "termination" / "tt_temp_-40.0_sample_2"
+    sample.mkdir()
+    with open(sample / termination.RECORD, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "temp", "sample", "correction_um", "dnl_lsb", "dnl_signed",
+                         "code", "dnl_msb"])
+        for correction, value in ((-0.2, 0.1), (0.0, 0.1), (0.2, 0.1), (0.4, 0.9)):
+            writer.writerow(["tt", -40.0, 2, f"{correction:.2f}", value, value, 128, value])
+    assert termination.summarise(tmp_path, "test") == 0
+    values = figures(capsys.readouterr().out)
+    assert float(values["best_correction_um"]) == pytest.approx(0.2)
+    assert float(values["worst_dnl_best_lsb"]) == pytest.approx(0.3)
