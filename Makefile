@@ -4,11 +4,12 @@
 
 CONFIG  := signoff/gilrung.toml
 LADDER  := signoff/gilrung_ladder.toml
+SWEEPS  := sweeps/gilrung_sweeps.toml
 BENCHES := dc settle loop startup pad current psrr function lshift
 PYTHON  ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all layout layout-png sim check signoff pending test clean
+.PHONY: all layout layout-png sim crossings termination check signoff pending test clean
 
 all: check
 
@@ -31,6 +32,19 @@ sim:
 	  echo "== $$bench (tt)"; \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# Sweeps outside CI
+# ----------------------------------------------------------------------------
+# Both run on the schematics, from a configuration that CI never reads.
+crossings:
+	$(PYTHON) sweeps/crossings.py
+
+termination:
+	signoff sim $(SWEEPS) termination --corner tt,ss_cold,ff_hot -j 3 --out build/termination
+	$(PYTHON) sweeps/termination.py --summary build/termination
+	signoff sim $(SWEEPS) termination_mismatch --corner tt -j 3 --out build/termination_mismatch
+	$(PYTHON) sweeps/termination.py --summary build/termination_mismatch --bench termination_mismatch --cases tt:27
 
 # ----------------------------------------------------------------------------
 # Continuous integration

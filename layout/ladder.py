@@ -17,7 +17,7 @@ import klayout.db as db
 UNIT_LENGTH    = 180.0     # um
 UNIT_WIDTH     = 3.0       # um
 DUMMIES        = 2         # units at each end of the row
-TERMINATION_DL = 0.0       # um, added to both termination units
+TERMINATION_DL = 0.2       # um, added to both termination units
 
 UP_N_WIDTH     = 320.0     # um, gate q
 UP_N_FINGERS   = 32

@@ -5,10 +5,13 @@
 .subckt gilrung_ladder vref vdac q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 vdd vss
 
 * Termination-leg correction in um, added to the length of each of the two
-* termination units (86.7 ohm per um at typical sheet). It is set from the
-* schematic sweep and copied into the layout script, and it cannot cancel the
-* switch resistance error, only trim its code dependence.
-.param termination_dl = 0
+* termination units (86.7 ohm per um at typical sheet), and copied into the
+* layout script. It cannot cancel the switch resistance error, only trim its
+* code dependence. The schematic sweep puts the least DNL at the MSB
+* transition, where mismatch dominates, at 0.2 um. Its worst DNL over all
+* codes falls further up to 6.7 um, but only by moving code 128 by up to
+* 0.038 LSB, so that value is not taken.
+.param termination_dl = 0.2
 
 * ----------------------------------------------------------------------------
 * Series units (R)
