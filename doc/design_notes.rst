@@ -37,6 +37,50 @@ Both outputs now come through two inverters, q from one latch node and qb from
 the other, so the falling output moves first. The peak is 4 to 5.5 mA of gate
 charge with one leg switching.
 
+1.5 Termination-leg correction
+------------------------------
+The correction was found by a sweep of termination_dl on the ladder
+schematic with the ladder bench alone, at tt, ss_cold and ff_hot, each at
+-40 and 125 C (``make termination``, run on 2026-12-24 and 25, before the
+estimated wire loads were removed, which does not change a DC figure). The
+table below gives the worst DNL magnitude at the ladder output in LSB, the
+worst over the six cases, and the largest DNL magnitude at the MSB
+transition (code 128). The sweep ran from -1 to +10 um, in 0.1 um steps from
+-1 to +1 um and from +6 to +7.5 um, and in 0.5 um steps elsewhere. Only some
+of its rows are repeated here.
+
+========  ======  ======  ===========  ===========  ==========  ==========  ======  ========
+dl (um)   tt -40  tt 125  ss_cold -40  ss_cold 125  ff_hot -40  ff_hot 125  Worst   Code 128
+========  ======  ======  ===========  ===========  ==========  ==========  ======  ========
+-1.0      0.0501  0.0475  0.0455       0.0432       0.0555      0.0527      0.0555  0.0186
+-0.5      0.0484  0.0457  0.0437       0.0416       0.0537      0.0509      0.0537  0.0167
+0.0       0.0466  0.0441  0.0419       0.0400       0.0520      0.0492      0.0520  0.0148
++0.1      0.0462  0.0438  0.0416       0.0397       0.0516      0.0488      0.0516  0.0144
++0.2      0.0459  0.0435  0.0412       0.0393       0.0512      0.0485      0.0512  0.0141
++0.3      0.0455  0.0432  0.0409       0.0390       0.0509      0.0481      0.0509  0.0145
++0.5      0.0448  0.0426  0.0402       0.0384       0.0502      0.0475      0.0502  0.0152
++1.0      0.0433  0.0416  0.0390       0.0374       0.0484      0.0466      0.0484  0.0171
++2.0      0.0414  0.0398  0.0372       0.0356       0.0465      0.0447      0.0465  0.0208
++4.0      0.0377  0.0361  0.0335       0.0319       0.0428      0.0410      0.0428  0.0282
++6.0      0.0341  0.0324  0.0299       0.0354       0.0391      0.0374      0.0391  0.0354
++6.7      0.0328  0.0312  0.0286       0.0379       0.0379      0.0361      0.0379  0.0379
++7.0      0.0323  0.0307  0.0281       0.0390       0.0373      0.0355      0.0390  0.0390
++8.0      0.0305  0.0302  0.0283       0.0425       0.0356      0.0338      0.0425  0.0425
++10.0     0.0367  0.0373  0.0353       0.0496       0.0320      0.0331      0.0496  0.0496
+========  ======  ======  ===========  ===========  ==========  ==========  ======  ========
+
+Lengthening the termination lowers the positive DNL at codes 240 and 248 and
+the negative DNL at code 225 together, so the worst DNL over all codes falls
+until +6.7 um. Beyond about +5 um the MSB transition takes over, and at
++6.7 um it carries 0.025 LSB at tt and 0.038 LSB at ss_cold, 125 C, against
+0.015 LSB with no correction. Unit mismatch adds about 0.08 LSB (one sigma)
+at that same transition, so a systematic error there adds to the worst
+mismatch sample, while the gain elsewhere is 0.014 LSB. The correction is
+therefore set where the MSB transition is least, at +0.2 um, in the netlist
+and the layout script. The two units then add 0.4 um to a 360 um leg, 0.11 %,
+far inside the 1 % that LVS compares, so a pytest case holds the two files
+equal.
+
 2. Reference and buffer
 =======================
 
@@ -115,3 +159,64 @@ In an ngspice ``let`` or ``if``, ``<`` and ``>`` are taken as redirections.
 The benches use ``lt``, ``gt``, ``le`` and ``ge``. A ``$variable`` followed
 by ``[`` is read as an index of the variable, so device parameters are read
 through written-out names.
+
+4.5 Sweep records rounded by echo
+---------------------------------
+ngspice's ``echo $&vector`` prints six significant digits, which is 10 uV
+near full scale, or 0.002 LSB. That rounding hid every termination step below
+about 0.4 um in the first sweep. The ladder bench writes its record with
+``wrdata`` from a plot of its own, which keeps ten digits. The dc bench still
+writes with ``echo``, so its DNL and INL carry up to 0.002 LSB of rounding.
+
+4.6 DC sweep slowed by the extracted ladder
+-------------------------------------------
+The extracted ladder holds every switch finger as a transistor of its own,
+about 600 instead of 34 in the schematic. The dc bench's sweep of 2041
+points, eight for each code, then took about 9 minutes at 125 C and longer
+at -40 C for each run. The sweep now applies the Gray code of a step index,
+so every step still flips exactly one level shifter, and 256 points suffice.
+It took 25 s at tt and 125 C. At -40 C about half of the steps still fall
+back to gmin stepping, and the run takes about 5 minutes. An iteration limit
+of 200 and a 1e12 ohm shunt on every node were both tried at tt, -40 C, and
+neither removed a fallback.
+
+4.7 A latch that never flips is no caught fault
+-----------------------------------------------
+The first planted level-shifter fault drew the pull-downs so weak that the
+latch never flipped. The lshift bench then prints no toggle time, and signoff
+counts a run with no figure as an error, not as a caught fault. The planted
+pull-downs are now two 1 um fingers, which still flip the latch, in 23 ns at
+ss_cold, so the own row reads a figure and fails.
+
+5. Ladder layout
+================
+
+5.1 Via1 cuts with no Metal2
+----------------------------
+Via1 arrays were first drawn on every terminal pad, including dummy pads and
+the second pad of each series link, which carry no Metal2. That gave 840
+M2.c1 errors. Via1 is now drawn only under a spur.
+
+5.2 VREF bus too tall for Metal4 and Metal5
+-------------------------------------------
+A single VREF bus over both up-switch devices would be about 49 um tall, more
+than the 30 um that Metal4 and Metal5 may run without slits (Slt.c). VREF is
+now two buses, one over each up device.
+
+5.3 Switch bands measured at the wrong gate length
+--------------------------------------------------
+The height of each switch band was first measured from PCells drawn with a
+1 um gate, which made every band too tall. The measurement now draws the
+device at its real gate length.
+
+5.4 Metal1 beside the termination switch
+----------------------------------------
+In the termination column, the Metal1 widened for the VSS via stack came
+0.16 um from the down NMOS strips, where M1.b asks 0.18 um. It is widened away
+from the device instead.
+
+5.5 No room for Via1 over the MOS strips
+----------------------------------------
+Via1 cuts found no room in the 0.25 um Metal1 drawn over the 0.16 um source
+and drain strips with the default 0.06 um enclosure. The narrow sides use
+0.03 um, with the end enclosure along the strip.

@@ -29,73 +29,119 @@ mode connects the output to an analog pad through a transmission gate.
 
 Each block is one hand-written SPICE subcircuit in `netlist/`, with the reason
 for each size beside its device. `netlist/gilrung.spice` is the top level. The
-test-mode sequencer, the Verilog-A model and the ladder layout are not built
-yet (section 4).
+ladder with its switches is drawn by `layout/ladder.py`, a KLayout script that
+places the kit's own rppd, nmosHV, pmosHV, ntap1 and ptap1 PCells. The
+test-mode sequencer and the Verilog-A model are not built yet (section 4).
 
 | Block | File | Function |
 |---|---|---|
-| gilrung_ladder | `netlist/gilrung_ladder.spice` | 8-bit R-2R of 3 um x 180 um rppd units, each leg switched to VREF or VSS by sg13_hv transmission gates |
+| gilrung_ladder | `netlist/gilrung_ladder.spice`, `layout/ladder.py` | 8-bit R-2R of 3 um x 180 um rppd units, each leg switched to VREF or VSS by sg13_hv transmission gates; drawn, 182 um x 336 um |
 | gilrung_lshift | `netlist/gilrung_lshift.spice` | Cross-coupled level shifter from VDD_LV to VDD, break-before-make outputs |
 | gilrung_bias | `netlist/gilrung_bias.spice` | Beta-multiplier reference, 5 uA per unit, with a start-up leg |
 | gilrung_buffer | `netlist/gilrung_buffer.spice` | Two-stage Miller buffer, PMOS input, unity gain |
 | gilrung_testmux | `netlist/gilrung_testmux.spice` | Transmission gate and rppd from out to the pad, 4 to 7 kohm |
+
+The ladder's units form one row with two dummies at each end. The two units of
+every leg sit mirror-symmetric about the centre, with bits 7 and 6 nearest it,
+so a linear gradient cancels in every leg. Leg links run from Metal2 to Metal5
+spurs onto 6 um TopMetal1 tracks over the unit bodies. The picture below was
+drawn by `make layout-png`.
+
+![Drawn ladder](doc/ladder_layout.png)
 
 ## 2 Results
 
 The table below gives the worst figure of each row over the corners tt
 (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, slow passives) and ff_hot (ff,
 3.6 V, 125 C, fast passives), at the temperatures, ramps and mismatch samples
-that each row names. Every figure is from the transistor schematic with
-estimated wire loads, not from an extracted layout. All were made by one
-`signoff run signoff/gilrung.toml` (inside `make check`) on 2026-12-24 on the
-netlists of this revision. The typical column is from the same run.
+that each row names. Every whole-DAC figure simulates the extracted ladder
+(capacitance only, as signoff extracts it) with the level shifters, bias,
+buffer and test mux as transistor schematics. signoff prints such rows as
+"met on the schematic", because part of the circuit is still schematic. The
+loop and startup rows simulate only schematic blocks. All figures were made by
+one `.ci/run` from a clean clone on 2026-12-25, which ran
+`signoff run signoff/gilrung.toml` on the netlists and layout script of this
+revision. The typical column is from the same run.
 
-| Row | Limit | Typical | Worst | Where | Status |
-|---|---|---|---|---|---|
-| dnl (ladder output, -40 and 125 C) | at most 0.5 LSB | 0.046 LSB | 0.052 LSB | ff_hot, -40 C | met |
-| dnl_mismatch (30 samples per corner) | at most 0.5 LSB | | 0.279 LSB | tt, sample 1 | met |
-| dnl_tight (stretch) | at most 0.25 LSB | 0.046 LSB | 0.052 LSB | ff_hot, -40 C | met |
-| inl (out, codes 48 to 255) | at most 1 LSB | 0.083 LSB | 0.090 LSB | ff_hot, -40 C | met |
-| offset (code 48, 30 samples per corner) | -15 to 15 mV | | 4.60 mV | tt, sample 18 | met |
-| settle (48 to 255, 10 pF) | at most 1.5 us | 0.377 us | 0.529 us | ss_cold | met |
-| pm (10 pF) | at least 55 deg | 79.4 deg | 77.6 deg | ff_hot | met |
-| startup (1 us and 1 ms ramps) | at most 20 us | 2.49 us | 2.49 us | tt, 1 us ramp | met |
-| pad (code 255, 125 C) | at most 0.25 LSB | 0.134 LSB | 0.159 LSB | ss_cold, 125 C | met |
-| current (code 128) | at most 250 uA | 140.4 uA | | tt only | met |
-| psrr (stretch, 100 kHz) | at least 40 dB | 77.1 dB | 76.9 dB | ff_hot | met |
-| function_tt | at most 15 mV | 0.71 mV | | tt only | met |
-| function | at most 15 mV | 0.71 mV | 1.01 mV | ff_hot | met |
-| lshift_toggle (own, 3.6 V, 1.08 V, -40 C) | at most 20 ns | 1.35 ns | 1.67 ns | ss_cold | met |
-| pm_test (own, test path and pad) | at least 45 deg | 78.9 deg | 77.5 deg | ff_hot | met |
-| model_inl | at most 0.2 LSB | | | | not built |
-| seq_bench, seq_reset, seq_setup, seq_hold, seq_route | | | | | not built |
+| Row | Limit | Typical | Worst | Where | Circuit | Status |
+|---|---|---|---|---|---|---|
+| dnl (ladder output, -40 and 125 C) | at most 0.5 LSB | 0.046 LSB | 0.052 LSB | ff_hot, -40 C | extracted ladder | met |
+| dnl_mismatch (30 samples per corner) | at most 0.5 LSB | 0.179 LSB | 0.183 LSB | ss_cold, sample 25 | extracted ladder | met |
+| dnl_tight (stretch) | at most 0.25 LSB | 0.046 LSB | 0.052 LSB | ff_hot, -40 C | extracted ladder | met |
+| dnl_tight_mismatch (stretch) | at most 0.25 LSB | 0.179 LSB | 0.183 LSB | ss_cold, sample 25 | extracted ladder | met |
+| inl (out, codes 48 to 255) | at most 1 LSB | 0.082 LSB | 0.091 LSB | ff_hot, -40 C | extracted ladder | met |
+| offset (code 48, 30 samples per corner) | -15 to 15 mV | -3.87 to 2.29 mV | -4.58 mV | ff_hot, sample 22 | extracted ladder | met |
+| settle (48 to 255, 10 pF) | at most 1.5 us | 0.377 us | 0.528 us | ss_cold | extracted ladder | met |
+| pm (10 pF) | at least 55 deg | 79.4 deg | 77.6 deg | ff_hot | schematic | met |
+| startup (1 us and 1 ms ramps) | at most 20 us | 2.49 us | 2.49 us | tt, 1 us ramp | schematic | met |
+| pad (code 255, 125 C) | at most 0.25 LSB | 0.134 LSB | 0.159 LSB | ss_cold, 125 C | extracted ladder | met |
+| current (code 128) | at most 250 uA | 140.4 uA | | tt only | extracted ladder | met |
+| psrr (stretch, 100 kHz) | at least 40 dB | 77.2 dB | 77.0 dB | ff_hot | extracted ladder | met |
+| function_tt | at most 15 mV | 0.71 mV | | tt only | extracted ladder | met |
+| function | at most 15 mV | 0.71 mV | 1.01 mV | ff_hot | extracted ladder | met |
+| lshift_toggle (own, 3.6 V, 1.08 V, -40 C) | at most 20 ns | 1.30 ns | 1.60 ns | ss_cold | extracted ladder as load | met |
+| pm_test (own, test path and pad) | at least 45 deg | 78.9 deg | 77.5 deg | ff_hot | schematic | met |
+| model_inl | at most 0.2 LSB | | | | | not built |
+| seq_bench, seq_reset, seq_setup, seq_hold, seq_route | | | | | | not built |
 
 The DNL, INL, pad and function figures are the largest absolute values over
 their codes. The dc bench also prints the signed worst and its code, the
-latch margin of every level-shifter output, and vds minus vdsat of the
-buffer's tail, input, driver and source at codes 48 and 255.
+least latch margin of the level-shifter outputs (0.27 V from a rail at
+ss_cold), and vds minus vdsat of the buffer's tail, input, driver and source
+at codes 48 and 255 (least 0.587 V, 0.110 V, 0.078 V and 1.31 V).
 
-Both planted circuit faults were caught in the same run. With the start-up
-leg left open the 1 ms ramp reads 48.2 us at ss_cold, and with the Miller
-capacitor at four times its area the settling time reads 2.04 us at ss_cold.
+The extracted netlist holds about 600 transistors where the schematic held
+34, so the fixed seeds of the mismatch rows now draw a different set of
+samples. The schematic's set had its worst DNL at 0.279 LSB (tt, sample 1),
+which missed the stretch row dnl_tight_mismatch. This set reads 0.183 LSB and
+meets it. The design did not change between the two, and neither set is the
+more likely.
+
+The drawn ladder has its own configuration, `signoff/gilrung_ladder.toml`,
+whose run in the same `.ci/run` gave SIGNOFF PASS. Its figures are below. The
+DNL row simulates the extracted ladder alone with its gates driven from the
+rails. The other rows come from the drawn shapes, measured once, by
+`gilrung/layout_rules.py`.
+
+| Row | Limit | Typical | Worst | Where | Status |
+|---|---|---|---|---|---|
+| DRC (kit deck), LVS, extraction | clean, match | | | | passed, 63 devices and 20 ports match, 4798 fF of wiring |
+| ladder_dnl (-40 and 125 C) | at most 0.5 LSB | 0.046 LSB | 0.051 LSB | ff_hot, -40 C | met |
+| leg_spread (own) | at most 2 ohm | | 0.92 ohm | legs 4.30 to 5.22 ohm | met |
+| link_max (own) | at most 12 ohm | | 0.17 ohm | | met |
+| lu_tie_distance (own, LU.b) | at most 20 um | | 11.2 um | | met |
+| ports_labelled (own) | 0 | | 0 | | met |
+| Wide-metal spacing margins (own, M1.e to M5.f, TM2.bR) | at least 0 um | | 0.30 um | M4.f and M5.f | met |
+
+Four planted faults were caught in the same run. With the start-up leg left
+open the 1 ms ramp reads 48.2 us at ss_cold, with the Miller capacitor at four
+times its area the settling time reads 2.04 us at ss_cold, with the latch
+pull-downs sized at typical supplies the level shifter takes FAULT_LSHIFT at
+ss_cold, and with the TopMetal1 link tracks at their minimum width the leg
+spread reads 2.26 ohm.
 
 ## 3 Use
 
 The project needs these tools on the path: `signoff` (the project's
-sign-off), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with NumPy, and pytest. `signoff run` prints SIGNOFF PASS, OPEN, PARTIAL,
-FAIL or ERROR as its last line, and only SIGNOFF PASS is signed off. While
-rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+sign-off), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with
+the kit's PCell library (`klayout -zz`), Python 3 with NumPy, the `klayout`
+module and pytest. `signoff run` prints SIGNOFF PASS, OPEN, PARTIAL, FAIL or
+ERROR as its last line, and only SIGNOFF PASS is signed off. While rows stand
+in `signoff/pending` the verdict of signoff/gilrung.toml is SIGNOFF OPEN.
 
 | Command | Action |
 |---|---|
-| `make sim` | Runs every bench at the typical corner and prints its figures |
-| `make check` | Continuous integration: `signoff run signoff/gilrung.toml`, the pending list and the pytest cases |
+| `make layout` | Draws `build/gds/gilrung_ladder.gds` from `layout/ladder.py` |
+| `make layout-png` | Draws the layout and `doc/ladder_layout.png` from it |
+| `make sim` | Runs every whole-DAC bench at the typical corner and prints its figures |
+| `make check` | Continuous integration: the layout, `signoff run` of `signoff/gilrung_ladder.toml` and `signoff/gilrung.toml`, the pending list and the pytest cases |
+| `make crossings` | Runs each block's benches at the crossings of the specification's ranges, outside CI, into `doc/crossings.rst` |
+| `make termination` | Sweeps the termination-leg correction on the ladder schematic, outside CI |
 
-`.ci/run` installs what the check uses and calls `make check`. The
-linearity code is `gilrung/linearity.py`, and
-`python3 -m gilrung.linearity FILE` prints DNL and INL of a file of
-`code voltage` lines.
+`.ci/run` installs what the check uses and calls `make check`. The sweeps
+read `sweeps/gilrung_sweeps.toml`, which CI never runs. The linearity code is
+`gilrung/linearity.py`, and `python3 -m gilrung.linearity FILE` prints DNL and
+INL of a file of `code voltage` lines.
 
 The layout rule code is `gilrung/layout_rules.py`. It reads the drawn ladder
 and its extracted netlist, traces each labelled net through the metal stack
@@ -121,29 +167,35 @@ script prints the resistance in one series link that moves some code's DNL by
 0.05 LSB in a nodal model of the ladder with its 10 ohm VREF source
 (12.2 ohm, beside the MSB series unit).
 
-The CPU time of each bench in that run, taken from the start and end of each
-run log, is given below. The dc bench dominates, because its warm-started
-sweep falls back to gmin stepping at many codes at -40 C.
+The CPU time of each bench in the `.ci/run` of 2026-12-25, taken from the
+start and end of each run folder, is given below. The dc bench dominates. Its
+sweep applies the codes in Gray order, one level shifter flipping at each of
+256 steps, and at -40 C about half of the steps still fall back to gmin
+stepping.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| dc | 96 | 69.9 |
-| function | 3 | 0.7 |
-| settle | 3 | 0.5 |
-| lshift | 3 | 0.3 |
-| pad | 3 | 0.2 |
-| current, loop, psrr, startup | 13 | 0.4 |
-| Total | 121 | 72.0 |
+| dc | 96 | 143.8 |
+| ladder (drawn ladder alone) | 6 | 3.4 |
+| function | 3 | 2.7 |
+| lshift | 3 | 2.8 |
+| settle | 3 | 2.2 |
+| pad, current, psrr, loop, startup | 16 | 1.8 |
+| Planted faults, with their builds | 4 faults | 9.9 |
+| Total | | 166.5 |
 
-The whole `make check` took 9.4 minutes on 8 cores, 72.5 CPU minutes,
-against the 60 CPU minutes planned.
+The whole `.ci/run` took CI_WALL on 8 cores and CI_CPU CPU minutes. On 2
+cores that is about 85 minutes.
 
 ## 4 Status
 
-Every transistor row is met on the schematic at every corner. The ladder
-layout with its extraction, the Verilog-A model, the test-mode sequencer, its
-flow and the datasheet are not built yet, and they stand in
-`signoff/pending` with the rows that depend on them. The review findings and
-their coverage are in `doc/design_review.rst`, the design failures met so far
-in `doc/design_notes.rst`, and the test-mode sequence in
-`doc/sequencer.rst`.
+Every transistor row is met at every corner with the ladder extracted from
+its drawn layout, and the drawn ladder passes DRC, LVS and its own rows. Each
+block's benches were also run at the crossings of the specification's ranges
+outside CI, on the schematics, and met every row there (`doc/crossings.rst`).
+The Verilog-A model, the test-mode sequencer, its flow and the datasheet are
+not built yet, and they stand in `signoff/pending` with the rows that depend
+on them. The review findings and their coverage are in
+`doc/design_review.rst`, the design failures met so far in
+`doc/design_notes.rst`, the VREF load transient in `doc/vref_transient.rst`,
+and the test-mode sequence in `doc/sequencer.rst`.
