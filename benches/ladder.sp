@@ -17,8 +17,8 @@ rref      vref_src  vref  10
 * ----------------------------------------------------------------------------
 * Gate drive
 * ----------------------------------------------------------------------------
-* As in the dc bench, bit k changes at an eighth of a code times k+1, so only
-* one leg moves in each step of the sweep.
+* Bit k changes at an eighth of a code times k+1, so only one leg moves in
+* each step of the sweep.
 
 .func staggered(x, delay) = floor(x - delay) + 1
 .func bit(value, weight) = floor(value/weight) - 2*floor(value/(2*weight))
@@ -75,6 +75,7 @@ echo "vref_drop_max_mv = $&dip"
 
 set sweep = $curplot
 setplot new
+* the first vector of a new plot is its scale, so each line leads with its code
 let code = vector(256)
 let ladder = vector(256)
 let index = 0

@@ -72,7 +72,7 @@ The findings of the first review are listed below.
        the layout script.
      - layout_rules bench of the ladder configuration, from the drawn
        shapes at the kit's high sheet and via resistances: legs 4.30 to
-       5.22 ohm, spread 0.92 ohm against the own row of 2 ohm, largest series
+       5.21 ohm, spread 0.92 ohm against the own row of 2 ohm, largest series
        link 0.17 ohm against 12 ohm. The dc and settle benches simulate the
        extracted ladder, which holds capacitance only.
    * - R5
@@ -80,11 +80,11 @@ The findings of the first review are listed below.
      - serious
      - One warm-started dc bench serves dnl, inl and offset, and faults aim at
        short benches.
-     - Measured from the run folders with the ladder extracted: 166.5 CPU
-       minutes, 143.8 of them in the dc bench, against 60 planned, although
+     - Measured from the run folders with the ladder extracted: 174.4 CPU
+       minutes, 151.1 of them in the dc bench, against 60 planned, although
        the dc sweep now takes 256 Gray-ordered steps instead of 2041. The
-       whole ``.ci/run`` took CI_WALL on 8 cores, inside the 30 minutes that
-       the specification aims at. By its CPU time it would take about 85
+       whole ``.ci/run`` took 25.0 minutes on 8 cores, inside the 30 minutes that
+       the specification aims at. By its CPU time it would take about 90
        minutes on 2 cores.
    * - R6
      - The pad row needs code 255 in test mode, which the sequencer reaches
@@ -131,13 +131,14 @@ The findings of the first review are listed below.
      - minor
      - The dc bench stops with no figure when any q or qb is more than 10 %
        of VDD from a rail.
-     - The check is in the dc bench, whose least latch margin was
-       0.27 V from a rail (ss_cold). A copy with one shifter input held at mid-rail did not
-       trip it, because the latch still resolved to a rail, and no design
-       slip leaves an input there, so that case is not kept. The planted
-       fault lshift_pulldown_weak (pull-downs sized at the high logic supply)
-       stands in its place: the latch never flips at 3.6 V, 1.08 V and -40 C,
-       and the own row lshift_toggle fails. LSHIFT_FAULT
+     - The check is in the dc bench, whose least latch margin was 0.27 V
+       from a rail (ss_cold). A copy with one shifter input held at mid-rail
+       did not trip it, because the latch still resolved to a rail, and no
+       design slip leaves an input there, so that case is not kept. The
+       planted fault lshift_pulldown_weak (pull-downs sized at typical
+       supplies) stands in its place. At 3.6 V, 1.08 V and -40 C its latch
+       takes 22.9 ns to flip at ss_cold, and the own row lshift_toggle
+       fails against 20 ns.
 
 3. Second review
 ================
@@ -218,7 +219,7 @@ findings are listed below.
        link moves some code's DNL by 0.05 LSB in a nodal model), and a
        planted layout fault aimed at them.
      - Planted fault link_track_narrow (TopMetal1 tracks at the 1.64 um
-       minimum width): caught, leg spread 2.26 ohm against 2 ohm. The clean
+       minimum width): caught, leg spread 2.25 ohm against 2 ohm. The clean
        layout reads 0.92 ohm.
    * - D3
      - A model figure taken as the difference of two maximum INLs passes a

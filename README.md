@@ -105,9 +105,9 @@ rails. The other rows come from the drawn shapes, measured once, by
 
 | Row | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
-| DRC (kit deck), LVS, extraction | clean, match | | | | passed, 63 devices and 20 ports match, 4798 fF of wiring |
+| DRC (kit deck), LVS, extraction | clean, match | | | | passed, 63 devices and 20 ports match, 4799 fF of wiring |
 | ladder_dnl (-40 and 125 C) | at most 0.5 LSB | 0.046 LSB | 0.051 LSB | ff_hot, -40 C | met |
-| leg_spread (own) | at most 2 ohm | | 0.92 ohm | legs 4.30 to 5.22 ohm | met |
+| leg_spread (own) | at most 2 ohm | | 0.92 ohm | legs 4.30 to 5.21 ohm | met |
 | link_max (own) | at most 12 ohm | | 0.17 ohm | | met |
 | lu_tie_distance (own, LU.b) | at most 20 um | | 11.2 um | | met |
 | ports_labelled (own) | 0 | | 0 | | met |
@@ -116,9 +116,9 @@ rails. The other rows come from the drawn shapes, measured once, by
 Four planted faults were caught in the same run. With the start-up leg left
 open the 1 ms ramp reads 48.2 us at ss_cold, with the Miller capacitor at four
 times its area the settling time reads 2.04 us at ss_cold, with the latch
-pull-downs sized at typical supplies the level shifter takes FAULT_LSHIFT at
+pull-downs sized at typical supplies the level shifter takes 22.9 ns at
 ss_cold, and with the TopMetal1 link tracks at their minimum width the leg
-spread reads 2.26 ohm.
+spread reads 2.25 ohm.
 
 ## 3 Use
 
@@ -175,17 +175,18 @@ stepping.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| dc | 96 | 143.8 |
-| ladder (drawn ladder alone) | 6 | 3.4 |
-| function | 3 | 2.7 |
-| lshift | 3 | 2.8 |
-| settle | 3 | 2.2 |
-| pad, current, psrr, loop, startup | 16 | 1.8 |
-| Planted faults, with their builds | 4 faults | 9.9 |
-| Total | | 166.5 |
+| dc | 96 | 151.1 |
+| ladder (drawn ladder alone) | 6 | 3.1 |
+| function | 3 | 2.9 |
+| lshift | 3 | 3.2 |
+| settle | 3 | 2.5 |
+| pad, current, psrr, loop, startup | 16 | 1.9 |
+| Planted faults, with their builds | 4 faults | 9.6 |
+| Total | | 174.4 |
 
-The whole `.ci/run` took CI_WALL on 8 cores and CI_CPU CPU minutes. On 2
-cores that is about 85 minutes.
+The whole `.ci/run` took 25.0 minutes on 8 cores and 173 CPU minutes, inside
+the 30 minutes that the specification aims at. On 2 cores it would take
+about 90 minutes.
 
 ## 4 Status
 
