@@ -21,10 +21,10 @@ rref   vref_src vref 10
 * Gray code, n xor n/2. Each bit is cut out by a behavioural source and
 * driven into the macro through a stdcell buffer, so the pins see the logic
 * supply's own levels and output resistance. Exactly one bit and one level
-* shifter change from each step to the next. A latch then flips alone at each step, which is
-* where a warm-started operating point converges, and the sweep needs only
-* 256 points. Bit k of the Gray code is bit k+1 of n + 2^k. The half offset
-* keeps floor() away from exact integers.
+* shifter change from each step to the next. A latch then flips alone at
+* each step, which is where a warm-started operating point converges, and the
+* sweep needs only 256 points. Bit k of the Gray code is bit k+1 of
+* n + 2^k. The half offset keeps floor() away from exact integers.
 .func bit(value, weight) = floor(value/weight) - 2*floor(value/(2*weight))
 .func gray(index, weight) = bit(index + 0.5 + weight, 2*weight)
 
@@ -55,7 +55,8 @@ ctest pad 0 20p
 .option klu
 
 .control
-save v(out) v(xdut.vdac) v(vdd) v(vref)
+save v(out) v(xdut.vdac) v(vdd) v(vref) v(vdd_lv)
++ v(s7) v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)
 + @n.xdut.xbuffer.xtail.nsg13_hv_pmos[vsat] @n.xdut.xbuffer.xinput_p.nsg13_hv_pmos[vsat]
 + @n.xdut.xbuffer.xdriver.nsg13_hv_nmos[vsat] @n.xdut.xbuffer.xsource.nsg13_hv_pmos[vsat]
 + v(xdut.q7) v(xdut.q6) v(xdut.q5) v(xdut.q4) v(xdut.q3) v(xdut.q2) v(xdut.q1) v(xdut.q0)
@@ -81,8 +82,8 @@ end
 echo "latch_margin_v = $&worst"
 
 * sweep records
-* Each step is written with the code that it applied, and the linearity code
-* sorts them. A short sweep stops the run.
+* Each step is written with the code read back from the bit sources, and the
+* linearity code sorts them. A short sweep stops the run.
 if length(v(out)) ne 256
   echo "sweep_error: the sweep stopped before its last step"
   quit 1
@@ -94,8 +95,8 @@ let at255 = -1
 while step le 255
   let applied = 0
   let weight = 1
-  while weight le 128
-    let applied = applied + weight*(floor((step + 0.5 + weight)/(2*weight)) - 2*floor((step + 0.5 + weight)/(4*weight)))
+  foreach bit 0 1 2 3 4 5 6 7
+    let applied = applied + weight*(v(s$bit)[step] gt v(vdd_lv)[step]/2)
     let weight = 2*weight
   end
   if applied eq 48
