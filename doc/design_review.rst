@@ -80,11 +80,11 @@ The findings of the first review are listed below.
      - serious
      - One warm-started dc bench serves dnl, inl and offset, and faults aim at
        short benches.
-     - Measured from the run folders with the ladder extracted: 174.4 CPU
-       minutes, 151.1 of them in the dc bench, against 60 planned, although
+     - Measured from the run folders with the ladder extracted: 196.4 CPU
+       minutes, 170.2 of them in the dc bench, against 60 planned, although
        the dc sweep now takes 256 Gray-ordered steps instead of 2041. The
-       whole ``.ci/run`` took 25.0 minutes on 8 cores, inside the 30 minutes that
-       the specification aims at. By its CPU time it would take about 90
+       whole ``.ci/run`` took 27.7 minutes on 8 cores, inside the 30 minutes that
+       the specification aims at. By its CPU time it would take about 100
        minutes on 2 cores.
    * - R6
      - The pad row needs code 255 in test mode, which the sequencer reaches

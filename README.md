@@ -167,7 +167,7 @@ script prints the resistance in one series link that moves some code's DNL by
 0.05 LSB in a nodal model of the ladder with its 10 ohm VREF source
 (12.2 ohm, beside the MSB series unit).
 
-The CPU time of each bench in the `.ci/run` of 2026-12-25, taken from the
+The CPU time of each bench in the last `.ci/run` of 2026-12-25, taken from the
 start and end of each run folder, is given below. The dc bench dominates. Its
 sweep applies the codes in Gray order, one level shifter flipping at each of
 256 steps, and at -40 C about half of the steps still fall back to gmin
@@ -175,18 +175,20 @@ stepping.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| dc | 96 | 151.1 |
-| ladder (drawn ladder alone) | 6 | 3.1 |
-| function | 3 | 2.9 |
-| lshift | 3 | 3.2 |
-| settle | 3 | 2.5 |
-| pad, current, psrr, loop, startup | 16 | 1.9 |
-| Planted faults, with their builds | 4 faults | 9.6 |
-| Total | | 174.4 |
+| dc | 96 | 170.2 |
+| ladder (drawn ladder alone) | 6 | 3.6 |
+| function | 3 | 3.3 |
+| lshift | 3 | 3.5 |
+| settle | 3 | 3.3 |
+| pad, current, psrr, loop, startup | 16 | 2.4 |
+| Planted faults, with their builds | 4 faults | 10.0 |
+| Total | | 196.4 |
 
-The whole `.ci/run` took 25.0 minutes on 8 cores and 173 CPU minutes, inside
-the 30 minutes that the specification aims at. On 2 cores it would take
-about 90 minutes.
+The whole `.ci/run` took 27.7 minutes on 8 cores and 195 CPU minutes, inside
+the 30 minutes that the specification aims at. An earlier `.ci/run` of the
+same benches on the same day took 25.0 minutes and 173 CPU minutes, so the
+machine alone moves these times by about 10 %. On 2 cores the check would
+take about 100 minutes.
 
 ## 4 Status
 
