@@ -2,7 +2,8 @@
 * gilrung_ladder.spice    Binary R-2R ladder with VREF/VSS switches
 * ----------------------------------------------------------------------------
 
-.subckt gilrung_ladder vref vdac q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 vdd vss
+.subckt gilrung_ladder vref vdac u7 u6 u5 u4 u3 u2 u1 u0 ub7 ub6 ub5 ub4 ub3 ub2 ub1 ub0
++ d7 d6 d5 d4 d3 d2 d1 d0 vdd vss
 
 * Termination-leg correction in um, added to the length of each of the two
 * termination units (86.7 ohm per um at typical sheet), and copied into the
@@ -56,7 +57,6 @@ xtermb    midterm  swterm   vss  rppd w=3u l={(180+termination_dl)*1e-6} b=0
 
 * always-on switch, a copy of a leg's VSS switch so the leg and termination match
 xtermn    swterm  vdd  vss  vss  sg13_hv_nmos w=160u l=0.45u ng=16
-xtermp    swterm  vss  vss  vdd  sg13_hv_pmos w=4u   l=0.4u  ng=1
 
 * ----------------------------------------------------------------------------
 * Dummies
@@ -72,59 +72,58 @@ xdummy4   vss  vss  vss  rppd w=3u l=180u b=0
 * ----------------------------------------------------------------------------
 * Leg switches
 * ----------------------------------------------------------------------------
+* Each leg has three gate lines from its level shifter: u drives the up
+* NMOS, ub the up PMOS, and d the down NMOS. The shifter moves u and ub
+* together, so the charges that their gates couple into VREF cancel, and it
+* moves d so that the down switch is off before the up switch turns on and
+* the up switch is off before the down switch turns on.
 * VREF switch: NMOS 320u carries most of the conductance at 1.2 V. Its PMOS
 * sits in an n-well tied to VREF, not VDD, because with the well at VDD the
 * body effect leaves it nearly off (9.7 kohm per 10 um at sf, 2.7 V).
 * VSS switch: NMOS 160u, sized so the two switches of a leg stay within 5 ohm
-* of each other at every corner. Its PMOS cannot conduct near 0 V and is kept
-* at 4u to load q and qb as little as possible.
+* of each other at every corner. It has no PMOS: one near 0 V cannot
+* conduct, and with VREF up and VDD at 0 every sw node sits at VREF through
+* its up PMOS, where a PMOS with its gate at 0 would conduct from VREF to VSS
+* (0.34 to 0.66 mA for the whole ladder, even with its well on VREF).
 
 * bit 7
-xup7n     sw7  q7   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32  ; 16.5 ohm with PMOS at ss, 2.7 V, 125 C
-xup7p     sw7  qb7  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24  ; 22 % of the conductance at ss, 125 C
-xdown7n   sw7  qb7  vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16  ; 14.6 ohm at ss, 2.7 V, 125 C
-xdown7p   sw7  q7   vss   vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1   ; off near 0 V, minimum load
+xup7n     sw7  u7   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32  ; 16.5 ohm with PMOS at ss, 2.7 V, 125 C
+xup7p     sw7  ub7  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24  ; 22 % of the conductance at ss, 125 C
+xdown7n   sw7  d7   vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16  ; 14.6 ohm at ss, 2.7 V, 125 C
 
 * bit 6
-xup6n     sw6  q6   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32
-xup6p     sw6  qb6  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
-xdown6n   sw6  qb6  vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
-xdown6p   sw6  q6   vss   vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1
+xup6n     sw6  u6   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32
+xup6p     sw6  ub6  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
+xdown6n   sw6  d6   vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
 
 * bit 5
-xup5n     sw5  q5   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32
-xup5p     sw5  qb5  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
-xdown5n   sw5  qb5  vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
-xdown5p   sw5  q5   vss   vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1
+xup5n     sw5  u5   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32
+xup5p     sw5  ub5  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
+xdown5n   sw5  d5   vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
 
 * bit 4
-xup4n     sw4  q4   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32
-xup4p     sw4  qb4  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
-xdown4n   sw4  qb4  vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
-xdown4p   sw4  q4   vss   vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1
+xup4n     sw4  u4   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32
+xup4p     sw4  ub4  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
+xdown4n   sw4  d4   vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
 
 * bit 3
-xup3n     sw3  q3   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32
-xup3p     sw3  qb3  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
-xdown3n   sw3  qb3  vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
-xdown3p   sw3  q3   vss   vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1
+xup3n     sw3  u3   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32
+xup3p     sw3  ub3  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
+xdown3n   sw3  d3   vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
 
 * bit 2
-xup2n     sw2  q2   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32
-xup2p     sw2  qb2  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
-xdown2n   sw2  qb2  vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
-xdown2p   sw2  q2   vss   vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1
+xup2n     sw2  u2   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32
+xup2p     sw2  ub2  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
+xdown2n   sw2  d2   vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
 
 * bit 1
-xup1n     sw1  q1   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32
-xup1p     sw1  qb1  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
-xdown1n   sw1  qb1  vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
-xdown1p   sw1  q1   vss   vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1
+xup1n     sw1  u1   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32
+xup1p     sw1  ub1  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
+xdown1n   sw1  d1   vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
 
 * bit 0
-xup0n     sw0  q0   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32
-xup0p     sw0  qb0  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
-xdown0n   sw0  qb0  vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
-xdown0p   sw0  q0   vss   vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1
+xup0n     sw0  u0   vref  vss   sg13_hv_nmos w=320u l=0.45u ng=32
+xup0p     sw0  ub0  vref  vref  sg13_hv_pmos w=240u l=0.4u  ng=24
+xdown0n   sw0  d0   vss   vss   sg13_hv_nmos w=160u l=0.45u ng=16
 
 .ends gilrung_ladder
