@@ -16,21 +16,21 @@ xseq code7 code6 code5 code4 code3 code2 code1 code0 test_en test_clk rst_n
 * ----------------------------------------------------------------------------
 * Level shifters
 * ----------------------------------------------------------------------------
-xshift7 seq7    q7 qb7 vdd vdd_lv vss gilrung_lshift
-xshift6 seq6    q6 qb6 vdd vdd_lv vss gilrung_lshift
-xshift5 seq5    q5 qb5 vdd vdd_lv vss gilrung_lshift
-xshift4 seq4    q4 qb4 vdd vdd_lv vss gilrung_lshift
-xshift3 seq3    q3 qb3 vdd vdd_lv vss gilrung_lshift
-xshift2 seq2    q2 qb2 vdd vdd_lv vss gilrung_lshift
-xshift1 seq1    q1 qb1 vdd vdd_lv vss gilrung_lshift
-xshift0 seq0    q0 qb0 vdd vdd_lv vss gilrung_lshift
-xshiftt test_en qt qtb vdd vdd_lv vss gilrung_lshift
+xshift7 seq7    u7 ub7 d7 vdd vdd_lv vss gilrung_lshift
+xshift6 seq6    u6 ub6 d6 vdd vdd_lv vss gilrung_lshift
+xshift5 seq5    u5 ub5 d5 vdd vdd_lv vss gilrung_lshift
+xshift4 seq4    u4 ub4 d4 vdd vdd_lv vss gilrung_lshift
+xshift3 seq3    u3 ub3 d3 vdd vdd_lv vss gilrung_lshift
+xshift2 seq2    u2 ub2 d2 vdd vdd_lv vss gilrung_lshift
+xshift1 seq1    u1 ub1 d1 vdd vdd_lv vss gilrung_lshift
+xshift0 seq0    u0 ub0 d0 vdd vdd_lv vss gilrung_lshift
+xshiftt test_en ut ubt dt vdd vdd_lv vss gilrung_lshift
 
 * ----------------------------------------------------------------------------
 * Ladder
 * ----------------------------------------------------------------------------
-xladder vref vdac q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 vdd vss
-+ gilrung_ladder
+xladder vref vdac u7 u6 u5 u4 u3 u2 u1 u0 ub7 ub6 ub5 ub4 ub3 ub2 ub1 ub0
++ d7 d6 d5 d4 d3 d2 d1 d0 vdd vss gilrung_ladder
 
 * ----------------------------------------------------------------------------
 * Reference and buffer
@@ -41,6 +41,6 @@ xbuffer vdac out out vbp vdd vss gilrung_buffer
 * ----------------------------------------------------------------------------
 * Test path
 * ----------------------------------------------------------------------------
-xmux out pad qt qtb vdd vss gilrung_testmux
+xmux out pad ut ubt vdd vss gilrung_testmux
 
 .ends gilrung

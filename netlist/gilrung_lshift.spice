@@ -2,14 +2,14 @@
 * gilrung_lshift.spice    VDD_LV to VDD latching level shifter
 * ----------------------------------------------------------------------------
 
-.subckt gilrung_lshift in q qb vdd vdd_lv vss
+.subckt gilrung_lshift in u ub d vdd vdd_lv vss
 
 * ----------------------------------------------------------------------------
 * Complement input
 * ----------------------------------------------------------------------------
 
-xinvn     inb  in   vss     vss     sg13_lv_nmos w=1u  l=0.13u ng=1  ; one pull-down gate of load
-xinvp     inb  in   vdd_lv  vdd_lv  sg13_lv_pmos w=2u  l=0.13u ng=1
+xinvn     inb   in    vss     vss     sg13_lv_nmos w=1u   l=0.13u ng=1  ; one pull-down gate of load
+xinvp     inb   in    vdd_lv  vdd_lv  sg13_lv_pmos w=2u   l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
 * Latch
@@ -18,39 +18,73 @@ xinvp     inb  in   vdd_lv  vdd_lv  sg13_lv_pmos w=2u  l=0.13u ng=1
 * and -40 C each sinks 2.6 times the current of the fully-on PMOS it fights
 * (337 uA against 130 uA at half VDD), and 2.6 times at ss there too.
 
-xpullx    x    in   vss  vss  sg13_hv_nmos w=10u l=0.45u ng=2  ; 2.6x the PMOS at sf, 3.6 V / 1.08 V, -40 C
-xpully    y    inb  vss  vss  sg13_hv_nmos w=10u l=0.45u ng=2  ; matched to xpullx
-xloadx    x    y    vdd  vdd  sg13_hv_pmos w=1u  l=1u    ng=1  ; long to lose the fight, 130 uA at sf, -40 C
-xloady    y    x    vdd  vdd  sg13_hv_pmos w=1u  l=1u    ng=1  ; matched to xloadx
+xpullx    x     in    vss   vss   sg13_hv_nmos w=10u  l=0.45u ng=2  ; 2.6x the PMOS at sf, 3.6 V / 1.08 V, -40 C
+xpully    y     inb   vss   vss   sg13_hv_nmos w=10u  l=0.45u ng=2  ; matched to xpullx
+xloadx    x     y     vdd   vdd   sg13_hv_pmos w=1u   l=1u    ng=1  ; long to lose the fight, 130 uA at sf, -40 C
+xloady    y     x     vdd   vdd   sg13_hv_pmos w=1u   l=1u    ng=1  ; matched to xloadx
 
 * ----------------------------------------------------------------------------
-* Output drivers
+* Up switch lines
 * ----------------------------------------------------------------------------
-* q is taken from y and qb from x, each through two inverters. The falling
-* latch node leads and the rising one lags, so the output going low moves
-* first and a leg opens its conducting switch before the other one closes.
-* Taking q and qb from opposite sides with one inverter each would reverse
-* that order and let both switches of a leg conduct from VREF to VSS, drawing
-* about 50 mA from VREF against the 5 mA of gate feedthrough left here.
+* u and ub follow y, but only once the down line has fallen below the
+* threshold of its sense inverter (dlow high), so the up switch never turns
+* on while the down switch conducts. Both drivers are weak, so the up switch
+* opens and closes over about 3 ns. Its channel and its sw node then take
+* their charge from VREF slowly enough that the 10 ohm source moves less than
+* 25 mV, where 0.4 ns edges moved it by more than 100 mV.
 
-xdrvyn    yb   y    vss  vss  sg13_hv_nmos w=1u  l=0.45u ng=1  ; light load on the latch node
-xdrvyp    yb   y    vdd  vdd  sg13_hv_pmos w=2u  l=0.4u  ng=1
-xoutqn    q    yb   vss  vss  sg13_hv_nmos w=10u l=0.45u ng=2  ; fast fall into the switch gates of one leg
-xoutqp    q    yb   vdd  vdd  sg13_hv_pmos w=10u l=0.4u  ng=2  ; slower rise keeps the break before the make
+xnuan     nu    y     nua   vss   sg13_hv_nmos w=2u   l=0.45u ng=1
+xnubn     nua   dlow  vss   vss   sg13_hv_nmos w=2u   l=0.45u ng=1
+xnuap     nu    y     vdd   vdd   sg13_hv_pmos w=1u   l=0.4u  ng=1
+xnubp     nu    dlow  vdd   vdd   sg13_hv_pmos w=1u   l=0.4u  ng=1
 
-xdrvxn    xb   x    vss  vss  sg13_hv_nmos w=1u  l=0.45u ng=1
-xdrvxp    xb   x    vdd  vdd  sg13_hv_pmos w=2u  l=0.4u  ng=1
-xoutbn    qb   xb   vss  vss  sg13_hv_nmos w=10u l=0.45u ng=2
-xoutbp    qb   xb   vdd  vdd  sg13_hv_pmos w=10u l=0.4u  ng=2
+xoutun    u     nu    vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1  ; up NMOS off over 3 ns at ff, 125 C
+xoutup    u     nu    vdd   vdd   sg13_hv_pmos w=1u   l=0.4u  ng=1  ; up NMOS on over 4 ns at ff, 125 C
+
+xnubn2    nub   nu    vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1
+xnubp2    nub   nu    vdd   vdd   sg13_hv_pmos w=2u   l=0.4u  ng=1
+
+xoutbn    ub    nub   vss   vss   sg13_hv_nmos w=0.5u l=0.45u ng=1  ; up PMOS on with the up NMOS
+xoutbp    ub    nub   vdd   vdd   sg13_hv_pmos w=2u   l=0.4u  ng=1  ; up PMOS off ahead of the up NMOS
+
+* ----------------------------------------------------------------------------
+* Down switch line
+* ----------------------------------------------------------------------------
+* d follows x, but rises only once u has fallen below the threshold of its
+* sense inverter (ulow high). It falls fast, because the down switch must be
+* off before y has risen and the up lines start to move. Its slow rise only
+* discharges sw into VSS.
+
+xndan     nd    x     nda   vss   sg13_hv_nmos w=2u   l=0.45u ng=1
+xndbn     nda   ulow  vss   vss   sg13_hv_nmos w=2u   l=0.45u ng=1
+xndap     nd    x     vdd   vdd   sg13_hv_pmos w=2u   l=0.4u  ng=1
+xndbp     nd    ulow  vdd   vdd   sg13_hv_pmos w=2u   l=0.4u  ng=1
+
+xoutdn    d     nd    vss   vss   sg13_hv_nmos w=6u   l=0.45u ng=2  ; down NMOS off in under 1 ns
+xoutdp    d     nd    vdd   vdd   sg13_hv_pmos w=1u   l=0.4u  ng=1
+
+* ----------------------------------------------------------------------------
+* Gate-line senses
+* ----------------------------------------------------------------------------
+* A strong NMOS against a long PMOS puts each threshold near 0.8 V, close to
+* the switch threshold, so a line reads low only once its switch is off.
+
+xsenun    ulow  u     vss   vss   sg13_hv_nmos w=2u   l=0.45u ng=1
+xsenup    ulow  u     vdd   vdd   sg13_hv_pmos w=0.5u l=2u    ng=1
+xsendn    dlow  d     vss   vss   sg13_hv_nmos w=2u   l=0.45u ng=1
+xsendp    dlow  d     vdd   vdd   sg13_hv_pmos w=0.5u l=2u    ng=1
 
 * ----------------------------------------------------------------------------
 * Wire load estimates
 * ----------------------------------------------------------------------------
 
-xwire_inb  inb  vss  cparasitic c=3f
-xwire_x    x    vss  cparasitic c=3f
-xwire_y    y    vss  cparasitic c=3f
-xwire_xb   xb   vss  cparasitic c=2f
-xwire_yb   yb   vss  cparasitic c=2f
+xwire_inb   inb   vss  cparasitic c=3f
+xwire_x     x     vss  cparasitic c=3f
+xwire_y     y     vss  cparasitic c=3f
+xwire_nu    nu    vss  cparasitic c=2f
+xwire_nub   nub   vss  cparasitic c=2f
+xwire_nd    nd    vss  cparasitic c=2f
+xwire_ulow  ulow  vss  cparasitic c=2f
+xwire_dlow  dlow  vss  cparasitic c=2f
 
 .ends gilrung_lshift
