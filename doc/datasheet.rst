@@ -383,8 +383,12 @@ The ladder with its switches is drawn by ``layout/ladder.py``, which places
 the kit's rppd, nmosHV, pmosHV, ntap1 and ptap1 PCells in one row of
 3 um x 180 um units with two dummies at each end. The two units of every leg
 sit mirror-symmetric about the centre, with bits 7 and 6 nearest it. Leg
-links run from Metal2 to Metal5 onto 6 um TopMetal1 tracks. The drawn ladder
-is 182 um x 336 um and is shown below (``make layout-png``).
+links run from Metal2 to Metal5 onto 6 um TopMetal1 tracks. Each leg's
+switches lie in one column beyond its switch-side unit, with the up PMOS in an
+n-well on VREF nearest the row, then the up NMOS and the down NMOS, and its
+three gate lines (u, ub, d) end on Metal1 at the outer edge. The termination
+switch takes vdd on its gate line in the same way. The drawn ladder is
+174 um x 329 um and is shown below (``make layout-png``).
 
 .. image:: ladder_layout.png
    :width: 60 %

@@ -19,14 +19,12 @@ UNIT_WIDTH     = 3.0       # um
 DUMMIES        = 2         # units at each end of the row
 TERMINATION_DL = 0.2       # um, added to both termination units
 
-UP_N_WIDTH     = 320.0     # um, gate q
+UP_N_WIDTH     = 320.0     # um, gate u
 UP_N_FINGERS   = 32
-UP_P_WIDTH     = 240.0     # um, gate qb, well on vref
+UP_P_WIDTH     = 240.0     # um, gate ub, well on vref
 UP_P_FINGERS   = 24
-DOWN_N_WIDTH   = 160.0     # um, gate qb
+DOWN_N_WIDTH   = 160.0     # um, gate d
 DOWN_N_FINGERS = 16
-DOWN_P_WIDTH   = 4.0       # um, gate q, well on vdd
-DOWN_P_FINGERS = 1
 N_LENGTH       = 0.45      # um
 P_LENGTH       = 0.4       # um
 
@@ -241,8 +239,8 @@ def device_height(layout, kind, width, length, fingers):
 # Switch row
 # ----------------------------------------------------------------------------
 # Bands run outward from the resistor row: up PMOS in a well on vref, up
-# NMOS, down NMOS, down PMOS in a well on vdd. Metal4 and Metal5 carry vref,
-# vss and vdd across the row over their bands.
+# NMOS, down NMOS. Metal4 and Metal5 carry vref and vss across the row over
+# their bands. The gate lines end at the outer edge of the band.
 
 def bands(layout):
     start = PAD + 0.13 + SWITCH_GAP
@@ -250,22 +248,18 @@ def bands(layout):
         "up_p": device_height(layout, "pmosHV", UP_P_WIDTH, P_LENGTH, UP_P_FINGERS),
         "up_n": device_height(layout, "nmosHV", UP_N_WIDTH, N_LENGTH, UP_N_FINGERS),
         "down_n": device_height(layout, "nmosHV", DOWN_N_WIDTH, N_LENGTH, DOWN_N_FINGERS),
-        "down_p": device_height(layout, "pmosHV", DOWN_P_WIDTH, P_LENGTH, DOWN_P_FINGERS),
     }
     rows = {"start": start}
     rows["up_p"] = start + 1.5
     rows["up_n"] = rows["up_p"] + heights["up_p"] + 2.5
     rows["down_n"] = rows["up_n"] + heights["up_n"] + 1.5
-    rows["down_p"] = rows["down_n"] + heights["down_n"] + 2.0
-    rows["end"] = rows["down_p"] + heights["down_p"] + 2.0
+    rows["end"] = rows["down_n"] + heights["down_n"] + 1.5
     rows["heights"] = heights
     # vref in two buses, because Metal4 and Metal5 wider than 30 um need slits
     rows["vref"] = (rows["up_p"] - 0.3, rows["up_p"] + heights["up_p"] + 0.3)
     rows["vref_n"] = (rows["up_n"] - 0.3, rows["up_n"] + heights["up_n"] + 0.3)
     rows["vss"] = (rows["down_n"] - 0.3, rows["down_n"] + heights["down_n"] + 0.3)
-    rows["vdd"] = (rows["down_p"] - 0.8, rows["down_p"] + heights["down_p"] + 0.8)
     rows["vref_well"] = (rows["up_p"] - 1.0, rows["up_p"] + heights["up_p"] + 1.0)
-    rows["vdd_well"] = (rows["down_p"] - 1.0, rows["end"] - 0.5)
     return rows
 
 
@@ -278,18 +272,17 @@ def tap(side, kind, x, y0, y1, bus, rows):
 
 
 def switch_column(side, rows, leg, x_b):
-    # The lanes are laid out for 10 um fingers, the down PMOS apart.
     finger = UP_N_WIDTH / UP_N_FINGERS
     for width, fingers in ((UP_P_WIDTH, UP_P_FINGERS), (DOWN_N_WIDTH, DOWN_N_FINGERS)):
         if abs(width / fingers - finger) > 1e-9:
-            raise ValueError("the switch column needs one finger width for all large devices")
+            raise ValueError("the switch column needs one finger width for every device")
 
     # the switch lane lies under the unit's spur
     name = leg[0]
     right = x_b + UNIT_WIDTH + SPUR_MARGIN + 0.3
     heights = rows["heights"]
     lane = (right - finger / 2 + 0.3, right - 0.3)
-    top = rows["down_p"] + heights["down_p"]
+    top = rows["down_n"] + heights["down_n"]
 
     # devices
     devices = {}
@@ -297,9 +290,6 @@ def switch_column(side, rows, leg, x_b):
         devices["up_p"] = mos(side, "pmosHV", UP_P_WIDTH, P_LENGTH, UP_P_FINGERS, right, rows["up_p"], "left")
         devices["up_n"] = mos(side, "nmosHV", UP_N_WIDTH, N_LENGTH, UP_N_FINGERS, right, rows["up_n"], "right")
     devices["down_n"] = mos(side, "nmosHV", DOWN_N_WIDTH, N_LENGTH, DOWN_N_FINGERS, right, rows["down_n"], "left")
-    # The down PMOS sits 3 um in from the column edge, which puts its drain in
-    # the switch lane and its source in the source lane.
-    devices["down_p"] = mos(side, "pmosHV", DOWN_P_WIDTH, P_LENGTH, DOWN_P_FINGERS, right - 3.0, rows["down_p"], "right")
 
     # switch node lane
     side.box("Metal2", lane[0], rows["start"] - 1.0, lane[1], top)
@@ -309,36 +299,35 @@ def switch_column(side, rows, leg, x_b):
         side.cuts("Via2", lane[0], drain.bottom, lane[1], drain.top)
 
     # sources to the buses
-    for key in ("up_p", "up_n", "down_n"):
-        if key in devices:
-            source = devices[key]["source"]
-            side.stack("Metal2", "Metal4", source.left, source.bottom, source.right, source.top)
-    down_p, down_n = devices["down_p"]["source"], devices["down_n"]["source"]
-    side.box("Metal2", down_p.left, down_n.bottom, down_p.right, down_p.top)
+    for device in devices.values():
+        source = device["source"]
+        side.stack("Metal2", "Metal4", source.left, source.bottom, source.right, source.top)
 
     # gate lines
-    left_line = (right - finger - 0.52, right - finger - 0.26)
-    right_line = (right + 0.26, right + 0.52)
-    gate = devices["down_p"]["gate"]
-    side.box("Metal1", gate.left, gate.bottom, right_line[1], gate.top)
+    # The up PMOS and the down NMOS both have their gate bars on the inner left
+    # track, so the up PMOS line steps out to the outer left track in the gap
+    # between the up bands and passes the down NMOS there.
+    inner = (right - finger - 0.52, right - finger - 0.26)
+    outer = (right - finger - 1.10, right - finger - 0.84)
+    gate_right = (right + 0.26, right + 0.52)
+    down_gate = devices["down_n"]["gate"]
     lines = {}
     if name != "term":
-        lines["qb"] = side.box("Metal1", left_line[0], devices["up_p"]["gate"].bottom, left_line[1], rows["end"])
-        lines["q"] = side.box("Metal1", right_line[0], devices["up_n"]["gate"].bottom, right_line[1], rows["end"])
+        step = rows["up_n"] - 1.5
+        side.box("Metal1", inner[0], devices["up_p"]["gate"].bottom, inner[1], step + 0.3)
+        side.box("Metal1", outer[0], step, inner[1], step + 0.3)
+        lines["ub" + name] = side.box("Metal1", outer[0], step, outer[1], rows["end"])
+        lines["u" + name] = side.box("Metal1", gate_right[0], devices["up_n"]["gate"].bottom, gate_right[1], rows["end"])
+        lines["d" + name] = side.box("Metal1", inner[0], down_gate.bottom, inner[1], rows["end"])
     else:
-        # termination gates: down NMOS on vdd, down PMOS on vss
-        down_gate = devices["down_n"]["gate"]
-        side.box("Metal1", left_line[0], down_gate.bottom, left_line[1], rows["vdd"][1] - 0.3)
-        side.stack("Metal1", "Metal4", left_line[0] - 0.2, rows["vdd"][0] + 0.3, left_line[1], rows["vdd"][1] - 0.3)
-        side.box("Metal1", right_line[0], rows["down_n"] + 1.0, right_line[1], gate.top)
-        side.stack("Metal1", "Metal4", right_line[0], rows["down_n"] + 1.0, right_line[1] + 0.2, rows["down_n"] + 3.0)
+        # the termination switch is always on, its gate on vdd
+        lines["vdd"] = side.box("Metal1", inner[0], down_gate.bottom, inner[1], rows["end"])
 
     # substrate and well ties
     first_n = rows["up_n"] if name != "term" else rows["down_n"]
     tap(side, "ptap1", right + 1.2, first_n, rows["down_n"] + heights["down_n"], "vss", rows)
     if name != "term":
         tap(side, "ntap1", right + 1.2, rows["up_p"] + 0.5, rows["up_p"] + heights["up_p"] - 0.5, "vref", rows)
-    tap(side, "ntap1", right + 1.2, rows["down_p"], rows["down_p"] + 1.0, "vdd", rows)
     return lines
 
 
@@ -418,9 +407,7 @@ def row_end(side, end, offsets, rows):
             continue
         spur(side, slot_b, 0.13, rows["start"] - 0.5)
         pad_cuts(side, slot_b, offsets.get(slot_b, 0.0))
-        found = switch_column(side, rows, leg, slot_x(slot_b))
-        for gate, line in found.items():
-            lines[gate + name] = line
+        lines.update(switch_column(side, rows, leg, slot_x(slot_b)))
     for net, line in lines.items():
         side.label("Metal1", net, line.center().x, line.top - 0.5)
 
@@ -438,9 +425,8 @@ def strap_positions():
     width = slot_x(SLOTS - 1) + UNIT_WIDTH
     return {
         "vss": ((-9.0, -3.0), (width + 3.0, width + 9.0)),
-        "vdd": (-17.0, -11.0),
         "vref": (width + 10.0, width + 18.0),
-        "extent": (-19.0, width + 20.0),
+        "extent": (-11.0, width + 20.0),
     }
 
 
@@ -450,7 +436,7 @@ def strap_positions():
 
 def buses(side, rows):
     extent = strap_positions()["extent"]
-    for bus in ("vref", "vref_n", "vss", "vdd"):
+    for bus in ("vref", "vref_n", "vss"):
         low, high = rows[bus]
         side.box("Metal4", extent[0], low, extent[1], high)
         side.box("Metal5", extent[0], low, extent[1], high)
@@ -458,8 +444,8 @@ def buses(side, rows):
         while x + 4.0 <= extent[1]:
             side.cuts("Via4", x, low, x + 4.0, high)
             x += 20.0
-    for low, high in (rows["vref_well"], rows["vdd_well"]):
-        side.box("NWell", extent[0] + 1.0, low, extent[1] - 1.0, high)
+    low, high = rows["vref_well"]
+    side.box("NWell", extent[0] + 1.0, low, extent[1] - 1.0, high)
     side.box("ThickGateOx", extent[0] + 0.5, rows["start"], extent[1] - 0.5, rows["end"])
 
 
@@ -467,11 +453,11 @@ def straps(top_side, bottom_side, rows, layout, cell):
     positions = strap_positions()
     identity = Side(cell, layout, db.DCplxTrans())
     reach = UNIT_LENGTH + rows["end"]
-    for strap, bus in ((positions["vss"][0], "vss"), (positions["vss"][1], "vss"), (positions["vdd"], "vdd")):
+    for strap in positions["vss"]:
         identity.box("Metal2", strap[0], -rows["end"], strap[1], reach)
         identity.box("Metal3", strap[0], -rows["end"], strap[1], reach)
         for side in (top_side, bottom_side):
-            low, high = rows[bus]
+            low, high = rows["vss"]
             side.cuts("Via2", strap[0], low, strap[1], high)
             side.cuts("Via3", strap[0], low, strap[1], high)
     strap = positions["vref"]
@@ -515,9 +501,9 @@ def build():
         buses(side, rows)
     straps(top_side, bottom_side, rows, layout, top)
 
-    # supply labels on the top buses
+    # supply labels on the top buses, vdd on the termination gate line
     extent = strap_positions()["extent"]
-    for net in ("vref", "vss", "vdd"):
+    for net in ("vref", "vss"):
         top_side.label("Metal4", net, extent[0] + 2.0, sum(rows[net]) / 2)
     return layout, top
 

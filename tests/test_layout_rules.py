@@ -14,8 +14,8 @@ from gilrung import layout_rules as rules
 ROOT = Path(__file__).resolve().parents[1]
 DBU = 0.001
 
-PORTS = (["vref", "vdac"] + [f"q{bit}" for bit in range(7, -1, -1)]
-         + [f"qb{bit}" for bit in range(7, -1, -1)] + ["vdd", "vss"])
+PORTS = (["vref", "vdac"] + [f"{line}{bit}" for line in ("u", "ub", "d") for bit in range(7, -1, -1)]
+         + ["vdd", "vss"])
 
 LAYER = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "psd": (14, 0),
@@ -367,7 +367,7 @@ def test_one_unlabelled_port_counts_one(clean, tmp_path):
 
 
 def test_dropped_port_label_counts_one(tmp_path):
-    gds = build_ladder(tmp_path / "ladder.gds", drop_labels=("qb5",))
+    gds = build_ladder(tmp_path / "ladder.gds", drop_labels=("ub5",))
     done, figures = run_cli(gds, write_netlist(tmp_path / "ladder.spice"))
     assert done.returncode == 0, done.stderr
     assert figures["ports_unlabelled"] == 1
