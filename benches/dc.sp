@@ -4,7 +4,8 @@ Gilrung dc bench: 256-code sweep, DNL at the ladder, INL and offset at out
 * ----------------------------------------------------------------------------
 
 .include netlist/gilrung.spice
-.include benches/seq_code_path.spice
+.include benches/drivers.spice
+.include build/seq/gilrung_seq.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and reference
@@ -18,14 +19,13 @@ rref   vref_src vref 10
 * Code generation
 * ----------------------------------------------------------------------------
 * The swept source is a step index, and the code applied at step n is its
-* Gray code, n xor n/2. Each bit is cut out by a behavioural source at the
-* code pin, and the stand-in's stdcell buffer drives it into its level
-* shifter, so the shifter sees the logic supply's own levels and output
-* resistance through one buffer, as it would behind the mux. Exactly one bit and one level
-* shifter change from each step to the next. A latch then flips alone at
-* each step, which is where a warm-started operating point converges, and the
-* sweep needs only 256 points. Bit k of the Gray code is bit k+1 of
-* n + 2^k. The half offset keeps floor() away from exact integers.
+* Gray code, n xor n/2. Each bit is cut out by a behavioural source and
+* reaches its code pin through a stdcell buffer, so the synthesised code mux
+* sees the logic supply's own levels. Exactly one bit and one level shifter
+* change from each step to the next. A latch then flips alone at each step,
+* which is where a warm-started operating point converges, and the sweep
+* needs only 256 points. Bit k of the Gray code is bit k+1 of n + 2^k. The
+* half offset keeps floor() away from exact integers.
 .func bit(value, weight) = floor(value/weight) - 2*floor(value/(2*weight))
 .func gray(index, weight) = bit(index + 0.5 + weight, 2*weight)
 
@@ -42,14 +42,13 @@ vten   st 0 0
 vclk   sclk 0 0
 vrst   srst 0 {vdd_lv}
 
-xdrivet ten  st   vdd_lv 0 sg13g2_buf_1
-xdrivec clk  sclk vdd_lv 0 sg13g2_buf_1
-xdriver rstn srst vdd_lv 0 sg13g2_buf_1
+xdrivers s7 s6 s5 s4 s3 s2 s1 s0 st sclk srst
++ c7 c6 c5 c4 c3 c2 c1 c0 ten clk rstn vdd_lv 0 gilrung_drivers
 
 * ----------------------------------------------------------------------------
 * Macro and loads
 * ----------------------------------------------------------------------------
-xdut vdd vdd_lv 0 vref s7 s6 s5 s4 s3 s2 s1 s0 ten clk rstn done out pad gilrung
+xdut vdd vdd_lv 0 vref c7 c6 c5 c4 c3 c2 c1 c0 ten clk rstn done out pad gilrung
 cload out 0 10p
 rtest pad 0 10meg
 ctest pad 0 20p
@@ -63,56 +62,56 @@ save v(out) v(xdut.vdac) v(vdd) v(vref) v(vdd_lv)
 + v(s7) v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)
 + @n.xdut.xbuffer.xtail.nsg13_hv_pmos[vsat] @n.xdut.xbuffer.xinput_p.nsg13_hv_pmos[vsat]
 + @n.xdut.xbuffer.xdriver.nsg13_hv_nmos[vsat] @n.xdut.xbuffer.xsource.nsg13_hv_pmos[vsat]
-+ v(xdut.q7) v(xdut.q6) v(xdut.q5) v(xdut.q4) v(xdut.q3) v(xdut.q2) v(xdut.q1) v(xdut.q0)
-+ v(xdut.qb7) v(xdut.qb6) v(xdut.qb5) v(xdut.qb4) v(xdut.qb3) v(xdut.qb2) v(xdut.qb1) v(xdut.qb0)
++ v(xdut.u7) v(xdut.u6) v(xdut.u5) v(xdut.u4) v(xdut.u3) v(xdut.u2) v(xdut.u1) v(xdut.u0)
++ v(xdut.ub7) v(xdut.ub6) v(xdut.ub5) v(xdut.ub4) v(xdut.ub3) v(xdut.ub2) v(xdut.ub1) v(xdut.ub0)
++ v(xdut.d7) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
 dc vcode 0 255 1
 
-* latch states
-* A failed operating point can leave a latch between its rails. Every q and
-* qb must sit within 10 % of VDD from a rail at every code, or the run stops
-* here with no figure.
-let supply = v(vdd)[0]
-let worst = supply
-foreach node q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0
-  let rail = vecmin(abs(v(xdut.$node) - supply/2)) - 0.4*supply
-  if rail lt worst
-    let worst = rail
-  end
-end
-if worst lt 0
-  echo "latch_error: a level-shifter output is more than 10 % of VDD from a rail"
-  quit 1
-end
-echo "latch_margin_v = $&worst"
-
-* sweep records
-* Each step is written with the code read back from the bit sources, and the
-* linearity code sorts them. A short sweep stops the run.
 if length(v(out)) ne 256
   echo "sweep_error: the sweep stopped before its last step"
   quit 1
 end
-shell rm -f ladder.txt output.txt
+
+* gate lines
+* A failed operating point can leave a latch between its rails. Every gate
+* line must sit within 10 % of VDD of a rail at every code, or the run stops
+* here with no figure. The figure is the largest distance of any line from
+* its nearer rail.
+let supply = v(vdd)[0]
+let farthest = 0
+foreach node u7 u6 u5 u4 u3 u2 u1 u0 ub7 ub6 ub5 ub4 ub3 ub2 ub1 ub0 d7 d6 d5 d4 d3 d2 d1 d0
+  let line = v(xdut.$node)
+  let distance = vecmax(supply/2 - abs(line - supply/2))
+  if distance gt farthest
+    let farthest = distance
+  end
+end
+if farthest gt 0.1*supply
+  echo "latch_error: a gate line is more than 10 % of VDD from its rail"
+  quit 1
+end
+let farthest_mv = farthest*1000
+echo "gate_rail_max_mv = $&farthest_mv"
+
+* codes applied
 let step = 0
 let at48 = -1
 let at255 = -1
+let applied = vector(256)
 while step le 255
-  let applied = 0
+  let code_now = 0
   let weight = 1
   foreach bit 0 1 2 3 4 5 6 7
-    let applied = applied + weight*(v(s$bit)[step] gt v(vdd_lv)[step]/2)
+    let code_now = code_now + weight*(v(s$bit)[step] gt v(vdd_lv)[step]/2)
     let weight = 2*weight
   end
-  if applied eq 48
+  let applied[step] = code_now
+  if code_now eq 48
     let at48 = step
   end
-  if applied eq 255
+  if code_now eq 255
     let at255 = step
   end
-  let ladder = v(xdut.vdac)[step]
-  let output = v(out)[step]
-  echo "$&applied $&ladder" >> ladder.txt
-  echo "$&applied $&output" >> output.txt
   let step = step + 1
 end
 if (at48 lt 0) or (at255 lt 0)
@@ -140,5 +139,20 @@ let offset = (v(out)[at48] - 48*1.2/256)*1000
 echo "offset48_mv = $&offset"
 let dip = (1.2 - vecmin(v(vref)))*1000
 echo "vref_drop_max_mv = $&dip"
+
+* sweep records
+* Written by wrdata from plots of their own, one line per step with the code
+* read back from the bit sources, because echo rounds to six digits. The
+* linearity code sorts them.
+set sweep = $curplot
+setplot new
+let code = {$sweep}.applied
+let ladder = {$sweep}.v(xdut.vdac)
+shell rm -f ladder.txt output.txt
+wrdata ladder.txt ladder
+setplot new
+let code = {$sweep}.applied
+let output = {$sweep}.v(out)
+wrdata output.txt output
 .endc
 .end

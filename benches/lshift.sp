@@ -26,61 +26,74 @@ xdrv    din   stim vdd_lv 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * Only bit 7 moves. The other legs are held at code 0 from the rails.
 
-xshift  din  q7  qb7  vdd  vdd_lv  0  gilrung_lshift
-xladder vref vdac q7 0 0 0 0 0 0 0 qb7 vdd vdd vdd vdd vdd vdd vdd vdd 0 gilrung_ladder
+xshift  din  u7  ub7  d7  vdd  vdd_lv  0  gilrung_lshift
+xladder vref vdac u7 0 0 0 0 0 0 0 ub7 vdd vdd vdd vdd vdd vdd vdd
++ d7 vdd vdd vdd vdd vdd vdd vdd vdd 0 gilrung_ladder
 
-.save v(din) v(q7) v(qb7) i(vrefsrc) v(vdd) v(vdd_lv)
+.save v(din) v(u7) v(ub7) v(d7) i(vrefsrc) v(vdd) v(vdd_lv)
 .tran 20p 130n
 
 * ----------------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------------
-* Each delay runs from the buffer output at half VDD_LV to the later of q and
-* qb at half VDD. A shifter that never flips leaves a measure unset, and then
-* no figure is printed so that the row fails.
+* Each delay runs from the buffer output at half VDD_LV to the last of the
+* three gate lines at half VDD. A shifter that never flips leaves a measure
+* unset, and then no figure is printed so that the row fails.
 
 .control
 run
 
 let half_lv = v(vdd_lv)[0] / 2
 let half_hv = v(vdd)[0] / 2
+let vdd_now = v(vdd)[0]
 
 let in_rise  = -1
 let in_fall  = -1
-let q_rise   = -1
-let qb_fall  = -1
-let q_fall   = -1
-let qb_rise  = -1
 meas tran in_rise  when v(din)=$&half_lv rise=1
 meas tran in_fall  when v(din)=$&half_lv fall=1
-meas tran q_rise   when v(q7)=$&half_hv  rise=1 td=$&in_rise
-meas tran qb_fall  when v(qb7)=$&half_hv fall=1 td=$&in_rise
-meas tran q_fall   when v(q7)=$&half_hv  fall=1 td=$&in_fall
-meas tran qb_rise  when v(qb7)=$&half_hv rise=1 td=$&in_fall
+
+* up lines rise on u and fall on ub and d, and back on the falling input
+let u_on    = -1
+let ub_on   = -1
+let d_off   = -1
+let u_off   = -1
+let ub_off  = -1
+let d_on    = -1
+meas tran u_on   when v(u7)=$&half_hv  rise=1 td=$&in_rise
+meas tran ub_on  when v(ub7)=$&half_hv fall=1 td=$&in_rise
+meas tran d_off  when v(d7)=$&half_hv  fall=1 td=$&in_rise
+meas tran u_off  when v(u7)=$&half_hv  fall=1 td=$&in_fall
+meas tran ub_off when v(ub7)=$&half_hv rise=1 td=$&in_fall
+meas tran d_on   when v(d7)=$&half_hv  rise=1 td=$&in_fall
 
 let iref = -i(vrefsrc)
 meas tran iref_peak max iref from=$&in_rise
 
 * Final states, so that a glitch across half VDD is not taken for a flip
-meas tran q_high  find v(q7)  at=60n
-meas tran qb_low  find v(qb7) at=60n
-meas tran q_low   find v(q7)  at=125n
-meas tran qb_high find v(qb7) at=125n
+meas tran u_high  find v(u7)  at=60n
+meas tran ub_low  find v(ub7) at=60n
+meas tran d_low   find v(d7)  at=60n
+meas tran u_low   find v(u7)  at=125n
+meas tran ub_high find v(ub7) at=125n
+meas tran d_high  find v(d7)  at=125n
 
-let vdd_now = v(vdd)[0]
-let found = (in_rise gt 0) & (in_fall gt 0) & (q_rise gt in_rise) & (qb_fall gt in_rise)
-let found = found & (q_fall gt in_fall) & (qb_rise gt in_fall)
-let settled = (q_high gt 0.9 * vdd_now) & (qb_low lt 0.1 * vdd_now)
-let settled = settled & (q_low lt 0.1 * vdd_now) & (qb_high gt 0.9 * vdd_now)
+let found = (in_rise gt 0) & (in_fall gt 0)
+let found = found & (u_on gt in_rise) & (ub_on gt in_rise) & (d_off gt in_rise)
+let found = found & (u_off gt in_fall) & (ub_off gt in_fall) & (d_on gt in_fall)
+let settled = (u_high gt 0.9*vdd_now) & (ub_low lt 0.1*vdd_now) & (d_low lt 0.1*vdd_now)
+let settled = settled & (u_low lt 0.1*vdd_now) & (ub_high gt 0.9*vdd_now) & (d_high gt 0.9*vdd_now)
 
 if found & settled
-  let rise_end = q_rise
-  if qb_fall gt q_rise
-    let rise_end = qb_fall
+  let rise_end = u_on
+  if ub_on gt rise_end
+    let rise_end = ub_on
   end
-  let fall_end = q_fall
-  if qb_rise gt q_fall
-    let fall_end = qb_rise
+  let fall_end = d_on
+  if u_off gt fall_end
+    let fall_end = u_off
+  end
+  if ub_off gt fall_end
+    let fall_end = ub_off
   end
   let rise_ns = (rise_end - in_rise) * 1e9
   let fall_ns = (fall_end - in_fall) * 1e9
@@ -88,9 +101,13 @@ if found & settled
   if fall_ns gt rise_ns
     let toggle_ns = fall_ns
   end
+  let order_up_ns = (u_on - d_off) * 1e9
+  let order_down_ns = (d_on - u_off) * 1e9
   let vref_peak_ma = iref_peak * 1e3
   echo "rise_ns = $&rise_ns"
   echo "fall_ns = $&fall_ns"
+  echo "down_off_to_up_on_ns = $&order_up_ns"
+  echo "up_off_to_down_on_ns = $&order_down_ns"
   echo "vref_peak_ma = $&vref_peak_ma"
   echo "toggle_ns = $&toggle_ns"
 else
