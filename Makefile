@@ -9,7 +9,7 @@ BENCHES := dc settle loop startup pad current psrr function lshift model
 PYTHON  ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all layout layout-png curves model seq flow sim crossings termination check signoff pending test clean
+.PHONY: all layout layout-png extract curves model seq flow sim crossings termination check signoff pending test clean
 
 all: check
 
@@ -25,10 +25,24 @@ layout-png: layout
 	$${PYTHON_EXE:-python3} layout/plot_layout.py build/gds/gilrung_ladder.gds doc/ladder_layout.png
 
 # ----------------------------------------------------------------------------
+# Ladder extraction
+# ----------------------------------------------------------------------------
+# Magic's flat netlist keeps every switch finger as a device. The merge writes
+# each group of parallel fingers as one device of the kit's model, and both
+# configurations simulate that netlist. The old outputs are removed first, so
+# that a failed step never leaves a netlist of an earlier layout behind.
+# -D merged= drops the ladder's extracted key for this one call, so that
+# signoff writes Magic's netlist and not the merged one.
+extract: layout
+	rm -rf build/flat build/merged
+	signoff extract -D merged= $(LADDER) gilrung_ladder --to build/flat
+	$(PYTHON) -m gilrung.merge_fingers build/flat/gilrung_ladder.spice -o build/merged/gilrung_ladder.spice
+
+# ----------------------------------------------------------------------------
 # Datasheet curves
 # ----------------------------------------------------------------------------
 # Every curve is simulated afresh, outside CI, into build/curves.
-curves: layout model seq
+curves: extract model seq
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plot_curves.py
 
@@ -61,7 +75,7 @@ flow:
 # ----------------------------------------------------------------------------
 # Typical-corner benches
 # ----------------------------------------------------------------------------
-sim: model seq
+sim: extract model seq
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench (tt)"; \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -85,7 +99,7 @@ termination:
 # ----------------------------------------------------------------------------
 # The pending list and the linearity cases are printed whatever the verdict,
 # and the target then fails if the sign-off run did.
-check: layout model seq flow
+check: extract model seq flow
 	@status=0; signoff run $(LADDER) || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; \
@@ -95,7 +109,7 @@ check: layout model seq flow
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout model seq flow
+signoff: extract model seq flow
 	signoff run $(LADDER)
 	signoff run $(CONFIG)
 

@@ -153,12 +153,13 @@ SIGNOFF PASS in the last run while dc_logic_form stood open.
 |---|---|
 | `make layout` | Draws `build/gds/gilrung_ladder.gds` from `layout/ladder.py` |
 | `make layout-png` | Draws the layout and `doc/ladder_layout.png` from it |
+| `make extract` | Draws the layout, extracts it flat with `signoff extract` into `build/flat` and merges its parallel MOS fingers into `build/merged/gilrung_ladder.spice`, the netlist that every bench simulates |
 | `make model` | Compiles `model/gilrung.va` with OpenVAF into `build/model/gilrung.osdi` |
 | `make seq` | Synthesises `rtl/gilrung_seq.sv` with Yosys and types out its transistor form, `build/seq/gilrung_seq.spice` |
 | `make flow` | Runs the kit's stock OpenROAD flow and the kit's DRC on the sequencer into `build/flow` (`flow/run.sh`) |
 | `make curves` | Simulates the typical curves of the datasheet afresh and draws `doc/linearity.png`, `doc/step.png`, `doc/loop.png` and `doc/startup.png` (`doc/plot_curves.py`), outside CI |
 | `make sim` | Runs every whole-DAC bench at the typical corner and prints its figures |
-| `make check` | Continuous integration: the layout, model, synthesis and flow, `signoff run` of `signoff/gilrung_ladder.toml` and `signoff/gilrung.toml`, the pending list and the pytest cases |
+| `make check` | Continuous integration: the layout and its merged extraction, model, synthesis and flow, `signoff run` of `signoff/gilrung_ladder.toml` and `signoff/gilrung.toml`, the pending list and the pytest cases |
 | `make crossings` | Runs each block's benches at the crossings of the specification's ranges, outside CI, into `doc/crossings.rst` |
 | `make termination` | Sweeps the termination-leg correction on the ladder schematic, outside CI |
 
@@ -190,6 +191,16 @@ prints 2 um, a lower bound, and a note line says so. With `--link-limit` the
 script prints the resistance in one series link that moves some code's DNL by
 0.05 LSB in a nodal model of the ladder with its 10 ohm VREF source
 (12.2 ohm, beside the MSB series unit).
+
+Magic's flat extraction keeps each finger of a multi-finger switch as a
+transistor of its own (601 against the schematic's 34).
+`python3 -m gilrung.merge_fingers FLAT -o MERGED` writes fingers that share
+model, gate, bulk, length, finger width and both channel nets as one device
+of the kit's model with `ng` fingers, summed width and each net's junction
+area and perimeter summed onto that net. Resistors, capacitors and every
+other line pass unchanged. Both configurations name the result as the
+ladder's `extracted` netlist, which signoff still matches against the
+schematic.
 
 The time of each bench in the `.ci/run` above, taken from the first and
 last file of each run folder, is given below. Runs share the 8 cores, so
