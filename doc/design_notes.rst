@@ -188,6 +188,64 @@ counts a run with no figure as an error, not as a caught fault. The planted
 pull-downs are now two 1 um fingers, which still flip the latch, in 23 ns at
 ss_cold, so the own row reads a figure and fails.
 
+4.8 Parallel fingers merged after extraction
+--------------------------------------------
+Magic writes every finger of the switch devices as a transistor of its own,
+601 in the drawn ladder against 34 in the schematic. ``make extract`` now
+writes signoff's flat extraction to ``build/flat`` and merges it with
+``gilrung.merge_fingers`` into ``build/merged/gilrung_ladder.spice``, which
+both configurations name as the ladder's extracted netlist. Fingers that
+share model, gate, bulk, length, finger width and the pair of channel nets
+become one device with ``ng`` fingers and the summed width. The kit's MOS
+subcircuits pass given ``as``, ``ad``, ``ps`` and ``pd`` to the model as
+totals, so each finger's drain and source figures are added to the terminal
+on the same net. For an up NMOS of 32 fingers this gives 60.8 um2 and
+332.16 um on the switch node and 63.8 um2 and 352.76 um on VREF, the values
+that the kit computes for ``ng`` = 32 when they are left unset. Capacitors
+and resistors pass unchanged, so the wiring capacitance stays Magic's
+4799 fF, and signoff's match finds 63 devices equal to the schematic's.
+
+Both netlists were compared at tt, 3.3 V, with ``signoff sim`` on
+2026-12-25, the flat one at revision 0281ad0 and the merged one at revision
+98ad9b6, two runs at a time on the shared machine, with no mismatch
+samples. The table below gives the run time of each case and the largest
+difference of any code between the two records.
+
+=============  ==========  ============  ======================  ======================
+Case           Flat (s)    Merged (s)    vdac, largest (V)       out, largest (V)
+=============  ==========  ============  ======================  ======================
+ladder, -40 C  27.3        2.9           1e-10 (code 226)        none
+ladder, 125 C  24.3        2.4           1e-11 (code 68)         none
+dc, -40 C      295.9       90.2          1e-7 (code 7)           5e-6 (code 48)
+dc, 125 C      23.5        7.6           8e-13 (code 0)          0
+=============  ==========  ============  ======================  ======================
+
+The ladder bench writes ten significant digits and the dc bench six (4.5),
+so a dc difference below one unit of the sixth digit does not show. At
+-40 C, where the dc sweep falls back to gmin stepping at about half of its
+steps (4.6), out differed at codes 6, 7 and 48 only. The whole commands,
+with their extraction and match, took 35 s against 11 s for the ladder
+bench and 304 s against 99 s for the dc bench. The printed figures that
+moved are listed below, and every other printed figure of both benches was
+equal.
+
+=======================  ===========  ===========
+dc figure at -40 C       Flat         Merged
+=======================  ===========  ===========
+offset48_mv              -0.23846     -0.23323
+inl_lsb                  0.082319     0.082536
+inl_worst_signed         -0.082319    -0.082536
+margin_driver_v          0.13539      0.1354
+margin_source_v          2.9478       2.9477
+=======================  ===========  ===========
+
+At 125 C only latch_margin_v moved, from 0.32996 to 0.33 V. DNL was
+0.045554 and 0.044065 LSB in both dc runs, and 0.045869 and 0.043468 LSB
+in both ladder runs. A reltol of 1e-5 or 1e-6 on the first 33 steps of the
+dc sweep at -40 C, run by hand, went through on the flat netlist and
+stopped with "timestep too small" on the merged one, so the benches' reltol
+of 1e-4 is not to be tightened without such a run.
+
 5. Ladder layout
 ================
 
