@@ -53,19 +53,20 @@ cload  out  0  10p
 rtest  pad  0  10meg
 ctest  pad  0  20p
 
-* KLU, as in the dc bench, because Sparse stalls on single-bit steps at -40 C
-.option klu
+* KLU and the node shunt, as in the dc bench
+.option klu rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Sweep and record
 * ----------------------------------------------------------------------------
-* Each q and qb must sit within 10 % of VDD from a rail at every code, or a
+* Each gate line must sit within 10 % of VDD of a rail at every code, or a
 * failed operating point has left a latch between its rails.
 
 .control
 save v(out) v(xdut.vdac) v(vdd) v(vdd_lv) v(s7) v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)
-+ v(xdut.q7) v(xdut.q6) v(xdut.q5) v(xdut.q4) v(xdut.q3) v(xdut.q2) v(xdut.q1) v(xdut.q0)
-+ v(xdut.qb7) v(xdut.qb6) v(xdut.qb5) v(xdut.qb4) v(xdut.qb3) v(xdut.qb2) v(xdut.qb1) v(xdut.qb0)
++ v(xdut.u7) v(xdut.u6) v(xdut.u5) v(xdut.u4) v(xdut.u3) v(xdut.u2) v(xdut.u1) v(xdut.u0)
++ v(xdut.ub7) v(xdut.ub6) v(xdut.ub5) v(xdut.ub4) v(xdut.ub3) v(xdut.ub2) v(xdut.ub1) v(xdut.ub0)
++ v(xdut.d7) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
 dc vcode 0 255 1
 
 if length(v(out)) ne 256
@@ -75,14 +76,14 @@ end
 
 let supply = v(vdd)[0]
 let worst = supply
-foreach node q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0
+foreach node u7 u6 u5 u4 u3 u2 u1 u0 ub7 ub6 ub5 ub4 ub3 ub2 ub1 ub0 d7 d6 d5 d4 d3 d2 d1 d0
   let rail = vecmin(abs(v(xdut.$node) - supply/2)) - 0.4*supply
   if rail lt worst
     let worst = rail
   end
 end
 if worst lt 0
-  echo "latch_error: a level-shifter output is more than 10 % of VDD from a rail"
+  echo "latch_error: a gate line is more than 10 % of VDD from its rail"
   quit 1
 end
 echo "latch_margin_v = $&worst"

@@ -22,30 +22,38 @@ vref     vref  0  1.2
 
 vcode  code 0 0
 
-bq7   q7   0  v = {vdd} * bit(v(code) + 0.5, 128)
-bq6   q6   0  v = {vdd} * bit(v(code) + 0.5, 64)
-bq5   q5   0  v = {vdd} * bit(v(code) + 0.5, 32)
-bq4   q4   0  v = {vdd} * bit(v(code) + 0.5, 16)
-bq3   q3   0  v = {vdd} * bit(v(code) + 0.5, 8)
-bq2   q2   0  v = {vdd} * bit(v(code) + 0.5, 4)
-bq1   q1   0  v = {vdd} * bit(v(code) + 0.5, 2)
-bq0   q0   0  v = {vdd} * bit(v(code) + 0.5, 1)
+bu7   u7   0  v = {vdd} * bit(v(code) + 0.5, 128)
+bu6   u6   0  v = {vdd} * bit(v(code) + 0.5, 64)
+bu5   u5   0  v = {vdd} * bit(v(code) + 0.5, 32)
+bu4   u4   0  v = {vdd} * bit(v(code) + 0.5, 16)
+bu3   u3   0  v = {vdd} * bit(v(code) + 0.5, 8)
+bu2   u2   0  v = {vdd} * bit(v(code) + 0.5, 4)
+bu1   u1   0  v = {vdd} * bit(v(code) + 0.5, 2)
+bu0   u0   0  v = {vdd} * bit(v(code) + 0.5, 1)
 
-bqb7  qb7  0  v = {vdd} - v(q7)
-bqb6  qb6  0  v = {vdd} - v(q6)
-bqb5  qb5  0  v = {vdd} - v(q5)
-bqb4  qb4  0  v = {vdd} - v(q4)
-bqb3  qb3  0  v = {vdd} - v(q3)
-bqb2  qb2  0  v = {vdd} - v(q2)
-bqb1  qb1  0  v = {vdd} - v(q1)
-bqb0  qb0  0  v = {vdd} - v(q0)
+bub7  ub7  0  v = {vdd} - v(u7)
+bd7   d7   0  v = {vdd} - v(u7)
+bub6  ub6  0  v = {vdd} - v(u6)
+bd6   d6   0  v = {vdd} - v(u6)
+bub5  ub5  0  v = {vdd} - v(u5)
+bd5   d5   0  v = {vdd} - v(u5)
+bub4  ub4  0  v = {vdd} - v(u4)
+bd4   d4   0  v = {vdd} - v(u4)
+bub3  ub3  0  v = {vdd} - v(u3)
+bd3   d3   0  v = {vdd} - v(u3)
+bub2  ub2  0  v = {vdd} - v(u2)
+bd2   d2   0  v = {vdd} - v(u2)
+bub1  ub1  0  v = {vdd} - v(u1)
+bd1   d1   0  v = {vdd} - v(u1)
+bub0  ub0  0  v = {vdd} - v(u0)
+bd0   d0   0  v = {vdd} - v(u0)
 
 * ----------------------------------------------------------------------------
 * Ladder
 * ----------------------------------------------------------------------------
 
-xladder vref vdac q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0 vdd 0
-+ gilrung_ladder
+xladder vref vdac u7 u6 u5 u4 u3 u2 u1 u0 ub7 ub6 ub5 ub4 ub3 ub2 ub1 ub0
++ d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 gilrung_ladder
 
 * ----------------------------------------------------------------------------
 * Sweep and record

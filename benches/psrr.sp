@@ -47,14 +47,14 @@ op
 * latch states
 let supply = v(vdd)
 let worst = supply
-foreach node q7 q6 q5 q4 q3 q2 q1 q0 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0
+foreach node u7 u6 u5 u4 u3 u2 u1 u0 ub7 ub6 ub5 ub4 ub3 ub2 ub1 ub0 d7 d6 d5 d4 d3 d2 d1 d0
   let rail = abs(v(xdut.$node) - supply/2) - 0.4*supply
   if rail lt worst
     let worst = rail
   end
 end
 if worst lt 0
-  echo "latch_error: a level-shifter output is more than 10 % of VDD from a rail"
+  echo "latch_error: a gate line is more than 10 % of VDD from its rail"
   quit 1
 end
 if (v(out) lt 0.55) or (v(out) gt 0.65)
