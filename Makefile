@@ -9,7 +9,7 @@ BENCHES := dc settle loop startup pad current psrr function lshift model
 PYTHON  ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all layout layout-png extract curves model seq flow sim crossings termination check signoff pending test clean
+.PHONY: all layout layout-png extract curves model seq flow sim crossings termination mismatch check signoff pending test clean
 
 all: check
 
@@ -93,6 +93,18 @@ termination:
 	$(PYTHON) sweeps/termination.py --summary build/termination
 	signoff sim $(SWEEPS) termination_mismatch --corner tt -j 3 --out build/termination_mismatch
 	$(PYTHON) sweeps/termination.py --summary build/termination_mismatch --bench termination_mismatch --cases tt:27
+
+# ----------------------------------------------------------------------------
+# Ladder mismatch outside CI
+# ----------------------------------------------------------------------------
+# The extracted ladder at tt and 27 C, one run for each fixed seed. signoff
+# also runs the ladder row's -40 and 125 C cases with no mismatch, which the
+# summary leaves out.
+SAMPLES := 300
+
+mismatch: extract
+	signoff sim $(LADDER) ladder --corner tt --samples $(SAMPLES) -j 2 --out build/mismatch
+	$(PYTHON) sweeps/mismatch.py build/mismatch --samples $(SAMPLES)
 
 # ----------------------------------------------------------------------------
 # Continuous integration
