@@ -99,8 +99,8 @@ Test clock                  10 MHz at most   the sequencer's flow is timed at 10
 
 Every row of the specification and every own row is given below, with its
 limit, its figure at tt and its worst over the corners, temperatures, ramps
-and samples that the row names. Every figure comes from the ``.ci/run`` of
-section 9. The last four rows belong to the drawn ladder's own
+and samples that the row names. Every figure in the table comes from the
+``.ci/run`` of section 9. The last four rows belong to the drawn ladder's own
 configuration.
 
 .. list-table::
@@ -311,6 +311,21 @@ configuration.
      - 
      - layout
 
+The drawn ladder alone was also run with 300 fixed-seed mismatch samples at
+tt and 27 C, outside CI, by ``make mismatch`` on 2026-12-25 at revision
+f0a31c3 (Gilrung design notes, section 1.6). DNL at code 128, the MSB
+transition, had a mean of +0.004 LSB and a standard deviation of 0.073 LSB,
+and no sample reached 0.25 LSB at any code. Each yield below is the fraction
+of parts whose DNL magnitude at code 128 lies under the limit, taking that DNL as normal
+with the same mean and standard deviation.
+
+=========  ===============  ==============
+DNL limit  Yield            Samples within
+=========  ===============  ==============
+0.5 LSB    above 99.9999 %  300 of 300
+0.25 LSB   99.94 %          300 of 300
+=========  ===============  ==============
+
 6. Typical curves
 =================
 
@@ -403,8 +418,8 @@ no assembled layout and no outline.
 9. Verification
 ===============
 
-Every figure of section 5 comes from one ``.ci/run`` from a clean clone with
-an empty HOME on 2026-12-25 (revision e23b3fb, 56.3 minutes on 8 cores, SIGNOFF PASS
+Every figure in the table of section 5 comes from one ``.ci/run`` from a
+clean clone with an empty HOME on 2026-12-25 (revision e23b3fb, 56.3 minutes on 8 cores, SIGNOFF PASS
 for both configurations), at the revision named there. It built the
 ladder layout, the model, the sequencer's synthesis and its flow from source,
 then ran ``signoff run`` on both configurations. ``signoff/gilrung.toml``

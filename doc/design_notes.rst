@@ -81,6 +81,42 @@ and the layout script. The two units then add 0.4 um to a 360 um leg, 0.11 %,
 far inside the 1 % that LVS compares, so a pytest case holds the two files
 equal.
 
+1.6 DNL under mismatch, drawn ladder
+------------------------------------
+The merged extraction of the drawn ladder
+(``build/merged/gilrung_ladder.spice``) was run through the ladder bench at
+tt, 3.3 V and 27 C with 300 fixed-seed mismatch samples, by
+``make mismatch`` on 2026-12-25 at revision f0a31c3.
+That target runs ``signoff sim signoff/gilrung_ladder.toml ladder --corner tt
+--samples 300 -j 2 --out build/mismatch`` and then ``sweeps/mismatch.py``,
+and took 7 minutes with two runs at a time. signoff also ran the ladder row's
+-40 and 125 C cases without mismatch, and the summary did not read them. The
+table below gives the signed DNL of the step from code 127 to 128 and the
+largest DNL magnitude over all codes, with the standard deviation taken over
+n - 1.
+
+=====================  ========  =======  ========  ======
+Figure (LSB)           Mean      Std dev  Worst     Sample
+=====================  ========  =======  ========  ======
+DNL at code 128        +0.0035   0.0728   -0.1849   227
+Largest DNL magnitude  0.0808    0.0303   0.1849    227
+=====================  ========  =======  ========  ======
+
+The standard deviation at code 128 is close to the 0.08 LSB estimated in
+1.5. The MSB transition carried the worst DNL in 127 samples, and codes 192,
+240 and 224 in most of the others. No sample reached 0.25 LSB at any code.
+The yield at each limit below is the fraction of parts whose DNL magnitude at
+code 128 lies under it, taking that DNL as normal with the mean and standard
+deviation above. The limits then lie 6.8 and 3.4 standard deviations above
+the mean.
+
+=========  ===============  ===========  ==============
+Limit      Yield            Outside      Samples within
+=========  ===============  ===========  ==============
+0.5 LSB    above 99.9999 %  6.7e-6 ppm   300 of 300
+0.25 LSB   99.940 %         599 ppm      300 of 300
+=========  ===============  ===========  ==============
+
 2. Reference and buffer
 =======================
 
