@@ -5,7 +5,8 @@
 CONFIG  := signoff/gilrung.toml
 LADDER  := signoff/gilrung_ladder.toml
 SWEEPS  := sweeps/gilrung_sweeps.toml
-BENCHES := dc settle loop startup pad current psrr function lshift model
+BENCHES := pad dc model settle loop startup current psrr function lshift switching supply_order
+JOBS    ?= $(shell nproc)
 PYTHON  ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
@@ -76,10 +77,7 @@ flow:
 # Typical-corner benches
 # ----------------------------------------------------------------------------
 sim: extract model seq
-	@for bench in $(BENCHES); do \
-	  echo "== $$bench (tt)"; \
-	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS)
 
 # ----------------------------------------------------------------------------
 # Sweeps outside CI

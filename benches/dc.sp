@@ -55,10 +55,11 @@ ctest pad 0 20p
 
 * KLU rather than Sparse 1.3, because with Sparse the warm-started sweep
 * stalled at -40 C on single-bit steps with the buffer following the ladder.
-* The 1e12 ohm shunt on every node conditions the extracted resistor bodies
-* (1e15 ohm to ground) and the stdcells' internal nodes, which halved the
-* steps that fall back to gmin stepping. It moved no code by more than 0.3 uV.
-.option klu rshunt=1e12
+* The 1e11 ohm shunt on every node conditions the extracted resistor bodies
+* (1e15 ohm to ground) and the stdcells' internal nodes, which cut the steps
+* that fall back to gmin stepping by three quarters at -40 C. It moved no code
+* by more than 2 uV.
+.option klu rshunt=1e11
 
 .control
 save v(out) v(xdut.vdac) v(vdd) v(vref) v(vdd_lv)

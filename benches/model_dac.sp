@@ -54,7 +54,7 @@ rtest  pad  0  10meg
 ctest  pad  0  20p
 
 * KLU and the node shunt, as in the dc bench
-.option klu rshunt=1e12
+.option klu rshunt=1e11
 
 * ----------------------------------------------------------------------------
 * Sweep and record

@@ -54,7 +54,8 @@ ctest pad 0 20p
 * through current of a leg is the smaller of its up-switch channel current
 * (NMOS and PMOS) and its down-switch channel current, at each instant, so
 * it is only large while both switches conduct. A leg that conducted fully
-* on both sides would pass about 40 mA.
+* on both sides would pass about 40 mA. The charge is the through current's
+* integral over the 50 ns after a code edge, the largest of the seven.
 
 .control
 save v(vref) i(vref)
@@ -85,7 +86,15 @@ foreach leg 0 1 2 3 4 5 6 7
   let down = abs(@n.xdut.xladder.xhv_nmos_sw{$leg}_d{$leg}_vss_vss.nsg13_hv_nmos[ids])
   let through = up*(up lt down) + down*(up ge down)
   meas tran peak max through from=100n to=1.6u
-  meas tran charge integ through from=100n to=1.6u
+  let charge = 0
+  foreach edge 200 400 600 800 1000 1200 1400
+    let t0 = $edge*1e-9
+    let t1 = t0 + 50e-9
+    meas tran step_charge integ through from=$&t0 to=$&t1
+    if step_charge gt charge
+      let charge = step_charge
+    end
+  end
   let peak_ua = peak*1e6
   let charge_fc = charge*1e15
   echo "leg $leg: through_peak_ua = $&peak_ua, through_charge_fc = $&charge_fc"

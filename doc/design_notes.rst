@@ -22,7 +22,8 @@ to 1.8 kohm per 10 um and about 22 % of the switch conductance at ss, 125 C.
 1.2 Down-switch PMOS cannot conduct near 0 V
 --------------------------------------------
 The PMOS of the VSS switch has no overdrive at 0 V, so the NMOS carries the
-conductance. The PMOS is kept at 4 um to load q and qb as little as possible.
+conductance. The PMOS was kept at 4 um to load q and qb as little as
+possible, and was later removed (1.7).
 
 1.3 Switches sized cold only
 ----------------------------
@@ -35,7 +36,8 @@ Taking q and qb from opposite latch sides through one inverter each closed the
 new switch before the old one opened, and a leg drew 50 mA peak from VREF.
 Both outputs now come through two inverters, q from one latch node and qb from
 the other, so the falling output moves first. The peak is 4 to 5.5 mA of gate
-charge with one leg switching.
+charge with one leg switching. This order was later found to leave a dip of
+109 mV on VREF and was replaced (1.8).
 
 1.5 Termination-leg correction
 ------------------------------
@@ -116,6 +118,53 @@ Limit      Yield            Outside      Samples within
 0.5 LSB    above 99.9999 %  6.7e-6 ppm   300 of 300
 0.25 LSB   99.940 %         599 ppm      300 of 300
 =========  ===============  ===========  ==============
+
+1.7 VREF current with VDD at 0
+------------------------------
+With VREF up and VDD and VDD_LV at 0 every gate line sits at 0 V, so each up
+PMOS conducts and puts its sw node at VREF. The down PMOS and the
+termination PMOS then had their p+ at VREF and their wells on the
+unpowered VDD. Moving those wells to VREF removes the junction path, but
+with their gates at 0 V their channels still conducted from VREF to VSS.
+The ladder schematic alone drew 0.34 mA at ss_cold, 0.49 mA at tt and
+0.66 mA at ff_hot in an operating point with the wells on VREF. Neither
+device conducts in normal operation (1.2), so both were removed. The
+ladder then drew 42 pA at tt and 75 nA at ff_hot in the same operating
+point, and the up PMOS is the only PMOS left in the ladder.
+
+1.8 Switching charge into VREF
+------------------------------
+With the order of 1.4, VREF dipped 109 mV at ff_hot on the 48 to 255 step,
+while qb fell and the up PMOS coupled its gate charge into its VREF well,
+and overshot when q rose 0.4 ns later. The fixes below were tried in turn
+with eight level shifters and the ladder schematic stepped through 48,
+255, 48, 127, 128 and 127. The figures are the largest dip of the VREF pin.
+
+=======================================================  =========  =========
+Level shifter                                            tt         ff_hot
+=======================================================  =========  =========
+Three gate lines, 0.4 ns edges                           210 mV     222 mV
+Weak drivers on the turn-on edges of u and ub            not run    134 mV
+Weak drivers on every edge of u and ub                   not run    547 mV
+Weak drivers on u and ub, each line sensed by the other  20 mV      24 mV
+=======================================================  =========  =========
+
+In the first row u and ub come from y with matched complementary drivers
+and d from x. Separate gate lines alone did not help, because the charge that VREF must
+deliver is not only gate feedthrough. An up switch turning on charges its
+sw node and its own channel from VREF, and one turning off returns its NMOS
+channel charge (about 1.2 pC at ff, from its gate area and overdrive). With
+0.4 ns edges one leg drew 1.7 mA, and the 210 mV dip at tt is about 21 mA
+through the 10 ohm source. Slow edges on u
+and ub spread that charge over about 3 ns, but a slow fall of u then let d
+rise while the up switch still conducted, and 9.4 mA flowed through a leg
+at ff_hot. Each line is now gated by a sense inverter on the other (a strong
+NMOS against a long PMOS, with its threshold near 0.8 V), so u rises only
+once d has fallen and d rises only once u has fallen, and the edges can be
+as slow as the VREF source needs. The scratch runs above were
+``signoff sim`` runs of a bench outside the project on 2026-12-25. The
+settle bench (own row vref_dip) and the switching bench (own row
+switch_overlap) hold the result on the macro.
 
 2. Reference and buffer
 =======================
@@ -281,6 +330,47 @@ in both ladder runs. A reltol of 1e-5 or 1e-6 on the first 33 steps of the
 dc sweep at -40 C, run by hand, went through on the flat netlist and
 stopped with "timestep too small" on the merged one, so the benches' reltol
 of 1e-4 is not to be tightened without such a run.
+
+4.9 DC sweep with the synthesised logic, merged ladder
+------------------------------------------------------
+With the fingers merged (4.8) the dc bench was run with the synthesised
+sequencer in place of the stdcell stand-in. At tt and -40 C one run took
+485 s with 120 of its 256 steps falling back to gmin stepping, against 88 s
+and 73 with the stand-in. Both gave the same ladder and output records
+within 0.3 uV. A shunt on every node conditions the extracted resistor
+bodies (1e15 ohm to ground) and the stdcells' internal nodes. The table
+below gives the runs of ``signoff sim`` with six runs at a time on
+2026-12-25, at tt and -40 C, against the run without a shunt.
+
+=====================================  ======  =========  ==============
+Options besides KLU                    Time    Fallbacks  Largest change
+=====================================  ======  =========  ==============
+none                                   485 s   120        reference
+itl2 300                               801 s   101        not compared
+rshunt 1e12                            221 s   45         0.3 uV
+rshunt 1e11                            158 s   30         2.0 uV
+rshunt 1e10                            171 s   34         20 uV
+rshunt 1e12, itl2 20                   247 s   42         not compared
+rshunt 1e12, itl2 100                  225 s   52         not compared
+rshunt 1e12, itl1 300                  260 s   45         not compared
+rshunt 1e12, abstol 1e-10              227 s   46         not compared
+rshunt 1e12, gmin 1e-10                238 s   51         not compared
+rshunt 1e12, pivtol 1e-10              225 s   45         not compared
+rshunt 1e12, Sparse                    failed  none       none
+rshunt 1e12, gminsteps 0               failed  none       none
+=====================================  ======  =========  ==============
+
+The last two stopped at the first point with "timestep too small".
+The dc and model benches keep KLU with a 1e11 ohm shunt, which moved no
+code by more than 2 uV (0.0004 LSB) and the offset at code 48 by 3 uV. Applying each code twice, so
+that the warm start of a new code never extrapolates the previous step,
+took 267 s with 48 fallbacks and was dropped. The stand-in with the shunt
+took 60 s. The sequencer costs the rest, in the evaluation of its devices
+at every iteration rather than in more fallbacks. Twelve runs at the three
+corners (both temperatures and two samples each), eight to ten at a time,
+took 120 to 680 s each, so the dc bench's 96 runs take about 480 minutes
+of one core, and CI cannot finish within 30 minutes on 8 cores with the
+synthesised logic in the dc bench.
 
 5. Ladder layout
 ================

@@ -279,3 +279,84 @@ findings are listed below.
        the second corner is found, unequal slacks in both orders, a route
        report with three violations, and missing, cut and garbled reports
        that must fail: pass.
+
+5. Fourth review
+================
+
+The landed macro and the plan for its modes, supplies and drawn blocks were
+reviewed in the same way, and each finding was checked against the netlists
+or the sign-off tool's behaviour. The findings on the landed macro and the
+first finding on the plan are listed below. The other findings on the plan
+(the logic-supply detector, the power-down latch preset, the power-down
+budget and the ladder tap) come with the power-down and tap blocks, which
+are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - L1
+     - The pending key for the dc bench's logic stand-in held no colon, so
+       both configurations read SIGNOFF PASS while dnl, dnl_mismatch, inl
+       and offset ran a buffer in place of the logic.
+     - false result
+     - The dc bench runs the synthesised sequencer in transistors, the
+       stand-in and its pending entry are gone, and so are the own rows
+       dnl_logic and inl_logic that stood in.
+     - FIGURE_L1
+   * - L2
+     - The VREF dip (109 mV at ff_hot on the 48 to 255 step) was taken for
+       crossover, but is gate feedthrough of the up PMOS while qb falls
+       before q rises, and break-before-make was never shown.
+     - serious
+     - Three gate lines for each leg. u and ub move together on weak
+       drivers, each line is gated by a sense of the other, so the up
+       switch turns on only after the down switch is off and the down
+       switch only after the up switch is off (Gilrung design notes,
+       section 1.8).
+     - FIGURE_L2
+   * - L3
+     - CI took 56 minutes on 8 cores, and the extracted ladder's 601
+       fingers cost the dc bench a factor of ten.
+     - serious
+     - Parallel fingers merged into one device each (``make extract``),
+       shown equal to the flat extraction on the ladder and dc benches
+       (Gilrung design notes, section 4.8).
+     - FIGURE_L3
+   * - L4
+     - The model's offset, slew and GBW are not held against the
+       transistors, so a wrong slew passes model_inl.
+     - moderate
+     - Step settling and the offset at code 48 held against the transistors
+       at the same corner, with the model's pd and test_sel.
+     - Not covered yet. It comes with the model's power-down and tap
+       inputs.
+   * - L5
+     - The latch-margin figure read 0.27 V "from a rail" where it was the
+       distance from VDD/2 less 0.4 VDD.
+     - minor
+     - The dc bench prints the largest distance of any gate line from its
+       rail, in mV.
+     - FIGURE_L5
+   * - L6
+     - The current bench starts its measures at 1 A, so a failed measure
+       would print a negative total.
+     - wrong
+     - No change. signoff fails a run in which a failed measure's value is
+       used again.
+     - None needed.
+   * - M1
+     - With VREF at 1.2 V and VDD at 0 every up PMOS conducts, and the down
+       and termination PMOS forward-bias their p+ into an unpowered VDD
+       (5.1 mA from VREF at ff_hot, 125 C).
+     - serious
+     - Wells on VREF were not enough, because those PMOS then conducted
+       through their channels with their gates at 0 V (0.34 to 0.66 mA).
+       Both were removed, since neither conducts in normal operation
+       (Gilrung design notes, section 1.7).
+     - FIGURE_M1

@@ -137,6 +137,17 @@ with the TopMetal1 link tracks at their minimum width the leg spread reads
 
 ## 3 Use
 
+On a fresh machine with the tools below, two commands do all the set-up
+that they need:
+
+```
+make sim      # builds the layout, extraction, model and logic, then every whole-DAC bench at tt
+.ci/run       # installs what CI uses, builds everything and runs the sign-off and the tests
+```
+
+`make sim` prints every whole-DAC figure at the typical corner, with no
+mismatch samples, and judges each row there. It is no sign-off.
+
 The project needs these tools on the path: `signoff` (the project's
 sign-off), ngspice 45 with d_cosim and the IHP SG13G2 kit under `$PDK_ROOT`,
 OpenVAF (`openvaf`) for the Verilog-A model, Icarus Verilog (`iverilog`,
@@ -146,8 +157,7 @@ PCell library (`klayout -zz`), Python 3 with NumPy, the `klayout` module and
 pytest, and matplotlib for `make curves` only. `signoff run` prints SIGNOFF
 PASS, OPEN, PARTIAL, FAIL or ERROR as its last line, and only SIGNOFF PASS is
 signed off. Entries of `signoff/pending` whose keys hold no colon are the
-project's own and do not enter the verdict, so both configurations gave
-SIGNOFF PASS in the last run while dc_logic_form stood open.
+project's own and do not enter the verdict.
 
 | Command | Action |
 |---|---|
@@ -158,10 +168,11 @@ SIGNOFF PASS in the last run while dc_logic_form stood open.
 | `make seq` | Synthesises `rtl/gilrung_seq.sv` with Yosys and types out its transistor form, `build/seq/gilrung_seq.spice` |
 | `make flow` | Runs the kit's stock OpenROAD flow and the kit's DRC on the sequencer into `build/flow` (`flow/run.sh`) |
 | `make curves` | Simulates the typical curves of the datasheet afresh and draws `doc/linearity.png`, `doc/step.png`, `doc/loop.png` and `doc/startup.png` (`doc/plot_curves.py`), outside CI |
-| `make sim` | Runs every whole-DAC bench at the typical corner and prints its figures |
+| `make sim` | Builds what the benches need and runs every whole-DAC bench at the typical corner without mismatch samples, `JOBS` at a time (default: the core count) |
 | `make check` | Continuous integration: the layout and its merged extraction, model, synthesis and flow, `signoff run` of `signoff/gilrung_ladder.toml` and `signoff/gilrung.toml`, the pending list and the pytest cases |
 | `make crossings` | Runs each block's benches at the crossings of the specification's ranges, outside CI, into `doc/crossings.rst` |
 | `make termination` | Sweeps the termination-leg correction on the ladder schematic, outside CI |
+| `make mismatch` | Runs 300 fixed-seed mismatch samples of the ladder bench at tt and summarises their DNL (`sweeps/mismatch.py`), outside CI |
 
 `.ci/run` installs what the check uses and calls `make check`. The sweeps
 read `sweeps/gilrung_sweeps.toml`, which CI never runs. The linearity code is
