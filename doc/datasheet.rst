@@ -29,7 +29,7 @@ The signal path is shown below.
 ::
 
     VDD_LV domain                         VDD domain
-                 +-------------+  q[7:0]  +----------------+  q, qb  +----------------+  vdac  +----------------+  out
+                 +-------------+  q[7:0]  +----------------+ u, ub, d +----------------+  vdac  +----------------+  out
     code[7:0] -->| gilrung_seq |--------->| gilrung_lshift |-------->| gilrung_ladder |------->| gilrung_buffer |---+---> 10 pF
     test_clk --->| code mux,   |          |   x 8          |         | R-2R, rppd,    |        | PMOS pair,     |   |
     rst_n ------>| sequencer   |          +----------------+         | TG switches    |        | Miller, x1     |   |
@@ -49,7 +49,7 @@ The blocks are listed below.
 Block            Function
 ===============  ============================================================
 gilrung_seq      Code mux and test-mode sequencer, sg13g2_stdcell on VDD_LV
-gilrung_lshift   Cross-coupled level shifter, VDD_LV to VDD, break-before-make
+gilrung_lshift   Level shifter, VDD_LV to VDD, three sensed gate lines per leg
 gilrung_ladder   R-2R of 3 um x 180 um rppd units with sg13_hv switches, drawn
 gilrung_bias     Beta-multiplier reference with a start-up leg
 gilrung_buffer   Two-stage Miller buffer, PMOS input, unity gain
@@ -431,29 +431,30 @@ fixed-seed mismatch samples per corner where matching matters.
 LVS and extraction and holds it to its own rows. The circuit behind each
 bench is listed below.
 
-=========  =====================================================================
-Bench      Circuit
-=========  =====================================================================
-dc         Whole DAC, 256 codes, extracted ladder, stdcell stand-in for the logic
-settle     Whole DAC, 48 to 255 step, synthesised sequencer in transistors
-pad        Whole DAC in test mode from reset, sequencer RTL in d_cosim
-current    Whole DAC at code 128, synthesised sequencer in transistors
-psrr       Whole DAC, VDD to out at 100 kHz, synthesised sequencer
-function   Whole DAC, eight codes through the synthesised mux
-loop       Buffer with its bias in its unity-gain loop, schematics
-startup    Reference and buffer, VDD ramps, schematics
-lshift     One level shifter with its switch load, from a stdcell
-model      Block runs, Verilog-A model, and the macro with the synthesised
-           sequencer over 256 codes
-sequencer  Sequencer RTL in d_cosim around the ideal model, and Icarus alone
-flow       Reports of the kit's stock OpenROAD flow on the sequencer
-=========  =====================================================================
+============  =====================================================================
+Bench         Circuit
+============  =====================================================================
+dc            Whole DAC, 256 codes, synthesised sequencer in transistors
+settle        Whole DAC, 48 to 255 and 127 to 128 steps, synthesised sequencer
+switching     Whole DAC, every leg on and off, switch channel currents
+supply_order  Whole DAC, VREF up with VDD at 0 V, then VDD, VDD_LV at 0 V
+pad           Whole DAC in test mode from reset, sequencer RTL in d_cosim
+current       Whole DAC at code 128, synthesised sequencer in transistors
+psrr          Whole DAC, VDD to out at 100 kHz, synthesised sequencer
+function      Whole DAC, eight codes through the synthesised mux
+loop          Buffer with its bias in its unity-gain loop, schematics
+startup       Reference and buffer, VDD ramps, schematics
+lshift        One level shifter with its switch load, from a stdcell buffer
+model         Block runs, Verilog-A model, and the macro with the synthesised
+              sequencer over 256 codes
+sequencer     Sequencer RTL in d_cosim around the ideal model, and Icarus alone
+flow          Reports of the kit's stock OpenROAD flow on the sequencer
+============  =====================================================================
 
-The dc bench runs a stand-in for the sequencer, one sg13g2_buf_1 for each
-code bit, because the synthesised netlist made each of its 96 sweeps about
-three times as long and CI would pass its time limit. This is listed as
-open. The model bench sweeps the macro with the synthesised netlist over
-every code at every corner in its place.
+Every whole-DAC bench simulates the ladder's merged extraction, in which
+the parallel fingers of each switch are one device (Gilrung design notes,
+section 4.8), with the level shifters, bias, buffer and test mux as
+schematics.
 
 Five planted faults, each a patch applied to a copy, must turn a passing row
 into a failing one. Their results in the same run are given below.
@@ -491,9 +492,12 @@ The limits of use are the following:
   board so that its dip is no larger. The static VREF current is
   code-dependent, up to 77.1 uA (0.77 mV across the 10 ohm source) at the
   typical corner, as the model bench's ladder run gave it.
-* VDD must lie within 2.7 to 3.6 V and VDD_LV within 1.08 to 1.32 V. Both
-  The start-up row covers VDD ramps of 1 us and 1 ms with VDD_LV present.
-  Other supply sequences were not simulated. The level shifters were sized for VDD 3.6 V with
+* VDD must lie within 2.7 to 3.6 V and VDD_LV within 1.08 to 1.32 V. The
+  start-up row covers VDD ramps of 1 us and 1 ms with VDD_LV present. VREF
+  may come up before VDD, and then draws leakage only (own row
+  supply_order_vref). With VDD up and VDD_LV absent the latches keep their
+  power-up states, and out follows a random code. Other supply sequences
+  were not simulated. The level shifters were sized for VDD 3.6 V with
   VDD_LV 1.08 V at -40 C, the worst fight in that range.
 * The test clock must not exceed 10 MHz, the frequency at which the
   sequencer was timed, and a full-scale reading needs the clock held after

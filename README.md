@@ -12,7 +12,7 @@ mode connects the output to an analog pad through a transmission gate.
 
 ```
  VDD_LV domain                         VDD domain
-              +-------------+  q[7:0]  +----------------+  q, qb  +----------------+  vdac  +----------------+  out
+              +-------------+  q[7:0]  +----------------+ u, ub, d +----------------+  vdac  +----------------+  out
  code[7:0] -->| gilrung_seq |--------->| gilrung_lshift |-------->| gilrung_ladder |------->| gilrung_buffer |---+---> 10 pF
  test_clk --->| code mux,   |          |   x 8          |         | R-2R, rppd,    |        | PMOS pair,     |   |
  rst_n ------>| sequencer   |          +----------------+         | TG switches    |        | Miller, x1     |   |
@@ -38,8 +38,8 @@ The datasheet is `doc/datasheet.rst`.
 
 | Block | File | Function |
 |---|---|---|
-| gilrung_ladder | `netlist/gilrung_ladder.spice`, `layout/ladder.py` | 8-bit R-2R of 3 um x 180 um rppd units, each leg switched to VREF or VSS by sg13_hv transmission gates; drawn, 182 um x 336 um |
-| gilrung_lshift | `netlist/gilrung_lshift.spice` | Cross-coupled level shifter from VDD_LV to VDD, break-before-make outputs |
+| gilrung_ladder | `netlist/gilrung_ladder.spice`, `layout/ladder.py` | 8-bit R-2R of 3 um x 180 um rppd units, each leg switched to VREF by an sg13_hv transmission gate and to VSS by an sg13_hv NMOS; drawn, 174 um x 329 um |
+| gilrung_lshift | `netlist/gilrung_lshift.spice` | Cross-coupled level shifter from VDD_LV to VDD with three gate lines per leg, each gated by a sense of the other, so the two switches of a leg never conduct together |
 | gilrung_bias | `netlist/gilrung_bias.spice` | Beta-multiplier reference, 5 uA per unit, with a start-up leg |
 | gilrung_buffer | `netlist/gilrung_buffer.spice` | Two-stage Miller buffer, PMOS input, unity gain |
 | gilrung_testmux | `netlist/gilrung_testmux.spice` | Transmission gate and rppd from out to the pad, 4 to 7 kohm |
@@ -268,19 +268,14 @@ that each bench runs.
 
 | Bench | Form | Test mode |
 |---|---|---|
-| settle, current, psrr, function, model (its transistor sweep) | transistors (synthesised stdcells) | off: test_en and test_clk low, rst_n high |
-| dc | stand-in: one sg13g2_buf_1 per code bit, done held low (`benches/seq_code_path.spice`) | off |
+| dc, settle, switching, current, psrr, function, model (its transistor sweep) | transistors (synthesised stdcells) | off: test_en and test_clk low, rst_n high |
+| supply_order | transistors, VDD_LV at 0 V | off |
 | pad | d_cosim | from reset, 255 test_clk edges at 10 MHz |
 | sequencer | d_cosim around the Verilog-A model, and Icarus alone | full sequence, mode changes and reset |
 
 The loop, startup, lshift and ladder benches do not include the macro.
 
-The dc bench does not run the synthesised netlist. With it, each of the
-bench's 96 operating-point sweeps took about three times as long (775 s
-against 244 s at tt), which would take CI past its 120-minute limit, and
-d_cosim holds its outputs at their initial value through a DC sweep. The
-stand-in keeps the path that test_en low leaves, with the same stdcell drive
-into every level shifter. This stands in `signoff/pending` as
-`dc_logic_form`. The model bench sweeps the macro with the synthesised
-netlist over every code at every corner, and the own rows dnl_logic and
-inl_logic hold that sweep to the dnl and inl limits.
+The dc bench's operating-point sweep with the synthesised netlist falls back
+to gmin stepping at 30 to 120 of its 256 steps, and its runs set the CI time
+(Gilrung design notes, section 4.9). d_cosim cannot stand in there, because
+it holds its outputs at their initial value through a DC sweep.
