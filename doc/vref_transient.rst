@@ -10,45 +10,43 @@ Gilrung VREF load transient
 ==============
 
 The ladder draws a code-dependent DC current from VREF, at most about 78 uA
-(0.78 mV across the 10 ohm source in the dc bench at tt).
-On a code step the switch gates of every changing leg inject their charge
-into VREF, so the reference input sees a short current pulse of several
-milliamperes. Behind the 10 ohm source of every bench that pulse becomes a
-dip of VREF, which the user must keep inside the settling budget by
-decoupling the VREF pin on the board.
+(0.78 mV across the 10 ohm source in the dc bench at tt). On a code step
+every changing leg takes charge from VREF. An up switch turning on charges
+its sw node and its channel, and one turning off returns its channel
+charge. The level shifter spreads each of those edges over about 3 ns and
+gates each leg's lines so that its two switches never conduct together
+(Gilrung design notes, section 1.8), so the pin moves by tens of mV only.
 
-2. Full-scale step
-==================
-
-The settle bench steps the code from 48 to 255, so six legs switch at once.
-It prints the largest dip of VREF below 1.2 V and the peak current drawn from
-the VREF source. The figures below come from the extracted ladder with the
-other blocks as schematics and the synthesised sequencer in transistors, in
-the `.ci/run` of 2026-12-25 at revision e23b3fb. Before the sequencer was in
-the macro the dips were 97.5, 65.5 and 115.8 mV.
-
-=========  ========  ============  ================
-Corner     VREF dip  Peak current  Settling time
-=========  ========  ============  ================
-tt         86.9 mV   8.69 mA       0.377 us
-ss_cold    63.2 mV   6.32 mA       0.529 us
-ff_hot     111.2 mV  11.12 mA      0.254 us
-=========  ========  ============  ================
-
-The crossings, run on the schematics with estimated wire loads outside CI,
-gave dips from 71 to 163 mV, the largest with ff transistors and slow
-passives at -40 C (Gilrung crossings, section 3).
-
-3. Single leg
+2. Code steps
 =============
 
-The lshift bench switches the bit 7 leg alone and prints the peak VREF
-current. It reads 1.7 to 5.5 mA over the crossings.
+The settle bench steps the code from 48 to 255, where six legs turn on, and
+from 127 to 128, where seven turn off and one turns on. It prints the
+largest excursion of the VREF pin either way from its level before each
+edge, which the own row vref_dip holds to 60 mV, and the charge that VREF
+delivers in the microsecond after each edge beyond the ladder's new static
+current. The figures below come from the merged extracted ladder with the
+other blocks as schematics and the synthesised sequencer in transistors, in
+RUN_VREF.
+
+TABLE_VREF
+
+The first cut, whose level shifter let the up PMOS gate fall before the up
+NMOS gate rose, dipped 86.9 mV at tt and 111.2 mV at ff_hot on the 48 to 255
+step in the ``.ci/run`` of 2026-12-25 at revision e23b3fb.
+
+3. Both switches of a leg
+=========================
+
+The switching bench steps the code through 0, 255, 0, 127, 128, 127, 48 and
+255 and reads the channel current of both switches of every leg. The
+smaller of the two at each instant is the current that could flow from VREF
+to VSS through the leg, about 40 mA if both conducted fully. TABLE_SWITCH
 
 4. Use
 ======
 
-The settling figures above include the dip, so the 10 ohm source with no
-decoupling meets the settling row. A lower source impedance or a capacitor on
-the VREF pin makes the dip smaller. No bench with a decoupling capacitor has
-been run, so the capacitance needed for a given dip is not stated here.
+The settling figures above include the excursion, so the 10 ohm source with
+no decoupling meets the settling row. A lower source impedance or a
+capacitor on the VREF pin makes it smaller. No bench with a decoupling
+capacitor has been run.

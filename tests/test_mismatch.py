@@ -14,6 +14,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "sweeps"))
 
 import mismatch  # noqa: E402
+from printed import figures  # noqa: E402
 
 LSB = 1.2 / 256
 CLOSE = 1e-9
@@ -40,15 +41,6 @@ def write_set(folder, values):
             write_sample(folder, number, *value)
         else:
             write_sample(folder, number, value)
-
-
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator:
-            values[name] = value
-    return values
 
 
 # ----------------------------------------------------------------------------

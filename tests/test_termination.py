@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sweeps"))
 
 import termination  # noqa: E402
+from printed import figures  # noqa: E402
 
 CASES = [(corner, temperature) for corner in termination.CORNERS
          for temperature in termination.TEMPERATURES]
@@ -29,15 +30,6 @@ def write_runs(folder, dnl, cases=CASES, corrections=(-0.2, 0.0, 0.2, 0.4)):
                 value = dnl(corner, temperature, correction)
                 writer.writerow([corner, temperature, "", f"{correction:.2f}", f"{value:.6f}",
                                  f"{value:+.6f}", 128, f"{-value:+.6f}"])
-
-
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator:
-            values[name] = value
-    return values
 
 
 # ----------------------------------------------------------------------------

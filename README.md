@@ -117,9 +117,9 @@ rails. The other rows come from the drawn shapes, measured once, by
 
 | Row | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
-| DRC (kit deck), LVS, extraction | clean, match | | | | passed, 63 devices and 20 ports match, 4799 fF of wiring |
+| DRC (kit deck), LVS, extraction | clean, match | | | | passed, 54 devices and 28 ports match, 4543 fF of wiring |
 | ladder_dnl (-40 and 125 C) | at most 0.5 LSB | 0.046 LSB | 0.051 LSB | ff_hot, -40 C | met |
-| leg_spread (own) | at most 2 ohm | | 0.92 ohm | legs 4.30 to 5.21 ohm | met |
+| leg_spread (own) | at most 2 ohm | | 0.93 ohm | legs 4.30 to 5.22 ohm | met |
 | link_max (own) | at most 12 ohm | | 0.17 ohm | | met |
 | lu_tie_distance (own, LU.b) | at most 20 um | | 11.2 um | | met |
 | ports_labelled (own) | 0 | | 0 | | met |
