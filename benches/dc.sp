@@ -5,7 +5,7 @@ Gilrung dc bench: 256-code sweep, DNL at the ladder, INL and offset at out
 
 .include netlist/gilrung.spice
 .include benches/drivers.spice
-.include build/seq/gilrung_seq.spice
+.include benches/seq_code_path.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and reference
@@ -20,12 +20,15 @@ rref   vref_src vref 10
 * ----------------------------------------------------------------------------
 * The swept source is a step index, and the code applied at step n is its
 * Gray code, n xor n/2. Each bit is cut out by a behavioural source and
-* reaches its code pin through a stdcell buffer, so the synthesised code mux
-* sees the logic supply's own levels. Exactly one bit and one level shifter
-* change from each step to the next. A latch then flips alone at each step,
-* which is where a warm-started operating point converges, and the sweep
-* needs only 256 points. Bit k of the Gray code is bit k+1 of n + 2^k. The
-* half offset keeps floor() away from exact integers.
+* reaches its code pin through a stdcell buffer, and the stand-in for the
+* sequencer passes it on through one more, so every level shifter sees the
+* logic supply's own levels and drive. The synthesised sequencer made each
+* run four to ten times as long, which CI cannot afford for 96 runs. Exactly
+* one bit and one level shifter change from each step to the next. A latch
+* then flips alone at each step, which is where a warm-started operating
+* point converges, and the sweep needs only 256 points. Bit k of the Gray
+* code is bit k+1 of n + 2^k. The half offset keeps floor() away from exact
+* integers.
 .func bit(value, weight) = floor(value/weight) - 2*floor(value/(2*weight))
 .func gray(index, weight) = bit(index + 0.5 + weight, 2*weight)
 
