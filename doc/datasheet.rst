@@ -434,7 +434,7 @@ bench is listed below.
 ============  =====================================================================
 Bench         Circuit
 ============  =====================================================================
-dc            Whole DAC, 256 codes, synthesised sequencer in transistors
+dc            Whole DAC, 256 codes, stdcell stand-in for the logic
 settle        Whole DAC, 48 to 255 and 127 to 128 steps, synthesised sequencer
 switching     Whole DAC, every leg on and off, switch channel currents
 supply_order  Whole DAC, VREF up with VDD at 0 V, then VDD, VDD_LV at 0 V
@@ -454,7 +454,12 @@ flow          Reports of the kit's stock OpenROAD flow on the sequencer
 Every whole-DAC bench simulates the ladder's merged extraction, in which
 the parallel fingers of each switch are one device (Gilrung design notes,
 section 4.8), with the level shifters, bias, buffer and test mux as
-schematics.
+schematics. The dc bench runs a stand-in for the sequencer, one
+sg13g2_buf_1 for each code bit, because the synthesised netlist made each
+of its 96 sweeps four to ten times as long and CI would pass its time
+limit. This is listed as open. The model bench sweeps the macro with the
+synthesised netlist over every code at every corner in its place (own rows
+dnl_logic and inl_logic).
 
 Five planted faults, each a patch applied to a copy, must turn a passing row
 into a failing one. Their results in the same run are given below.

@@ -362,15 +362,22 @@ rshunt 1e12, gminsteps 0               failed  none       none
 
 The last two stopped at the first point with "timestep too small".
 The dc and model benches keep KLU with a 1e11 ohm shunt, which moved no
-code by more than 2 uV (0.0004 LSB) and the offset at code 48 by 3 uV. Applying each code twice, so
-that the warm start of a new code never extrapolates the previous step,
-took 267 s with 48 fallbacks and was dropped. The stand-in with the shunt
-took 60 s. The sequencer costs the rest, in the evaluation of its devices
-at every iteration rather than in more fallbacks. Twelve runs at the three
-corners (both temperatures and two samples each), eight to ten at a time,
-took 120 to 680 s each, so the dc bench's 96 runs take about 480 minutes
-of one core, and CI cannot finish within 30 minutes on 8 cores with the
-synthesised logic in the dc bench.
+code by more than 2 uV (0.0004 LSB) and the offset at code 48 by 3 uV.
+Applying each code twice, so that the warm start of a new code never
+extrapolates the previous step, took 257 s with 48 fallbacks and was
+dropped. The stand-in with a 1e12 ohm shunt took 60 s. The sequencer costs
+the rest, in the evaluation of its devices at every iteration more than in
+further fallbacks.
+
+Twelve runs at the three corners (both temperatures and two samples each),
+eight to ten at a time, took 2 to 11 minutes each, and in a ``.ci/run`` of
+revision e607811 the first fifteen dc runs took 6 to 17 minutes each with
+three other simulations sharing the machine. At that rate the dc bench's 96
+runs alone take longer than CI's limit of 120 minutes on 8 cores, so the
+run was stopped and the dc bench keeps the stdcell stand-in. The records of
+both forms agreed within 0.3 uV at tt and -40 C, and the model bench
+sweeps the synthesised netlist over every code at every corner (own rows
+dnl_logic and inl_logic).
 
 5. Ladder layout
 ================

@@ -305,10 +305,15 @@ are not built yet.
        both configurations read SIGNOFF PASS while dnl, dnl_mismatch, inl
        and offset ran a buffer in place of the logic.
      - false result
-     - The dc bench runs the synthesised sequencer in transistors, the
-       stand-in and its pending entry are gone, and so are the own rows
-       dnl_logic and inl_logic that stood in.
-     - FIGURE_L1
+     - The dc bench was run with the synthesised sequencer on the merged
+       ladder, where each run still took four to ten times as long, and
+       the dc bench's 96 runs alone would pass CI's 120-minute limit
+       (Gilrung design notes, section 4.9). A colon key cannot hold the dc
+       rows open either, because signoff fails a pending row under which
+       nothing fails. The stand-in stays, listed as dc_logic_form with
+       those reasons, and the own rows dnl_logic and inl_logic on the
+       model bench's sweep of the synthesised netlist stand in.
+     - Not fixed. FIGURE_L1
    * - L2
      - The VREF dip (109 mV at ff_hot on the 48 to 255 step) was taken for
        crossover, but is gate feedthrough of the up PMOS while qb falls

@@ -268,14 +268,23 @@ that each bench runs.
 
 | Bench | Form | Test mode |
 |---|---|---|
-| dc, settle, switching, current, psrr, function, model (its transistor sweep) | transistors (synthesised stdcells) | off: test_en and test_clk low, rst_n high |
+| settle, switching, current, psrr, function, model (its transistor sweep) | transistors (synthesised stdcells) | off: test_en and test_clk low, rst_n high |
+| dc | stand-in: one sg13g2_buf_1 per code bit, done held low (`benches/seq_code_path.spice`) | off |
 | supply_order | transistors, VDD_LV at 0 V | off |
 | pad | d_cosim | from reset, 255 test_clk edges at 10 MHz |
 | sequencer | d_cosim around the Verilog-A model, and Icarus alone | full sequence, mode changes and reset |
 
 The loop, startup, lshift and ladder benches do not include the macro.
 
-The dc bench's operating-point sweep with the synthesised netlist falls back
-to gmin stepping at 30 to 120 of its 256 steps, and its runs set the CI time
-(Gilrung design notes, section 4.9). d_cosim cannot stand in there, because
-it holds its outputs at their initial value through a DC sweep.
+The dc bench does not run the synthesised netlist. With the merged ladder it
+still made each of the bench's 96 operating-point sweeps four to ten times
+as long (485 s against 88 s at tt and -40 C), which would take CI past its
+120-minute limit, and d_cosim holds its outputs at their initial value
+through a DC sweep (Gilrung design notes, section 4.9). The stand-in keeps
+the path that test_en low leaves, with stdcell drive into every level
+shifter, and the records of both forms agreed within 0.3 uV. This stands
+in `signoff/pending` as `dc_logic_form`. A pending key with a colon, such
+as `gilrung:spec:dnl`, cannot hold the dc rows open, because signoff fails a
+pending row under which nothing fails. The model bench sweeps the macro
+with the synthesised netlist over every code at every corner, and the own
+rows dnl_logic and inl_logic hold that sweep to the dnl and inl limits.
