@@ -84,14 +84,17 @@ sim: extract model seq
 # ----------------------------------------------------------------------------
 # Sweeps outside CI
 # ----------------------------------------------------------------------------
-# Both run on the schematics, from a configuration that CI never reads.
-crossings:
+# Both run from a configuration that CI never reads. The crossings simulate
+# the merged extracted ladder with the other blocks as schematics. The
+# termination sweep edits the schematic ladder's termination parameter, so it
+# runs with --schematic.
+crossings: extract model seq
 	$(PYTHON) sweeps/crossings.py
 
 termination:
-	signoff sim $(SWEEPS) termination --corner tt,ss_cold,ff_hot -j 3 --out build/termination
+	signoff sim $(SWEEPS) termination --schematic --corner tt,ss_cold,ff_hot -j 3 --out build/termination
 	$(PYTHON) sweeps/termination.py --summary build/termination
-	signoff sim $(SWEEPS) termination_mismatch --corner tt -j 3 --out build/termination_mismatch
+	signoff sim $(SWEEPS) termination_mismatch --schematic --corner tt -j 3 --out build/termination_mismatch
 	$(PYTHON) sweeps/termination.py --summary build/termination_mismatch --bench termination_mismatch --cases tt:27
 
 # ----------------------------------------------------------------------------

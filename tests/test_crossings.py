@@ -1,0 +1,222 @@
+# ----------------------------------------------------------------------------
+# test_crossings.py    Crossing runner plan, output reading and table
+# ----------------------------------------------------------------------------
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "sweeps"))
+
+import crossings  # noqa: E402
+
+with open(ROOT / crossings.CONFIG, "rb") as handle:
+    CONFIG = tomllib.load(handle)
+SETTINGS = {corner["name"]: corner for corner in CONFIG["corner"]}
+ROWS = {row["name"]: row for row in CONFIG["spec"]}
+
+
+def finished(run, stdout, values=()):
+    crossings.read_output(run, stdout)
+    for name, value, unit in values:
+        run.values[name] = (value, unit)
+    run.why = crossings.reason(run)
+    return run
+
+
+# ----------------------------------------------------------------------------
+# Configuration
+# ----------------------------------------------------------------------------
+
+def test_every_row_and_crossing_is_configured():
+    for names in crossings.ROWS.values():
+        for name in names:
+            assert name in ROWS
+    for corner in crossings.CROSSINGS:
+        assert corner in SETTINGS
+    benches = {bench["name"] for bench in CONFIG["bench"]}
+    assert set(crossings.ROWS) <= benches
+    assert set(crossings.ORDER) == set(crossings.ROWS)
+
+
+def test_ladder_is_the_merged_extraction_of_the_signoff_configuration():
+    with open(ROOT / "signoff" / "gilrung.toml", "rb") as handle:
+        signoff = tomllib.load(handle)
+    ladder = [cell for cell in CONFIG["cell"] if cell["name"] == "gilrung_ladder"]
+    reference = [cell for cell in signoff["cell"] if cell["name"] == "gilrung_ladder"]
+    assert ladder == reference
+    assert crossings.ladder_netlist(CONFIG) == "build/merged/gilrung_ladder.spice"
+
+
+def test_vref_dip_row_matches_the_own_row():
+    assert ROWS["vref_dip"]["figure"] == "settle.vref_excursion_mv"
+    assert ROWS["vref_dip"]["max"] == 60
+
+
+# ----------------------------------------------------------------------------
+# Plan
+# ----------------------------------------------------------------------------
+
+def test_plan_adds_the_row_conditions():
+    runs = crossings.plan(crossings.CROSSINGS, list(crossings.ROWS), SETTINGS)
+    labels = {(run.corner, run.label) for run in runs}
+
+    # the level shifter's own condition is sf and fs's own
+    assert ("sf_cold_high", "lshift_row") not in labels
+    assert ("ss_cold_typ", "lshift_row") in labels
+
+    # pad at 125 C only where the crossing is cold
+    assert ("ff_hot_low", "pad_hot") not in labels
+    assert ("ff_slowpass_cold", "pad_hot") in labels
+
+    assert sum(run.bench == "startup" for run in runs) == 2 * len(crossings.CROSSINGS)
+    assert len({run.folder for run in runs}) == len(runs)
+
+
+def test_start_order_puts_the_longest_benches_first():
+    runs = crossings.plan(["ss_cold_typ"], list(crossings.ROWS), SETTINGS)
+    ordered = crossings.start_order(runs)
+    assert ordered[0].bench == "pad"
+    assert [run.bench for run in ordered].index("dc") < [run.bench for run in ordered].index("loop")
+
+
+def test_command_runs_one_core_and_sets_the_condition():
+    run = crossings.Run("ss_cold_typ", "pad", "pad_hot", "125 C", {"temp": 125})
+    words = run.command(crossings.CONFIG)
+    assert words[words.index("-j") + 1] == "1"
+    assert words[-2:] == ["--at", "temp=125"]
+
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+MET = """\
+settle ss_cold_typ: settle_us=0.61, vref_excursion_mv=21.5, glitch_nvs=0.4
+row settle, met on the schematic: 0.61 us (at most 1.5) at ss_cold_typ
+row vref_dip, met on the schematic: 21.5 mV (at most 60) at ss_cold_typ
+Not a sign-off. Schematic of gilrung_lshift; runs in build/crossings/ss_cold_typ/settle/spec
+"""
+
+QUIT = """\
+dc ss_cold_typ: ngspice: exit code 1; see build/crossings/ss_cold_typ/dc/spec/dc/ss_cold_typ/run.log
+row dnl, not measured: 1 of 1 runs gave no value: at ss_cold_typ, ngspice: exit code 1; see x/run.log
+"""
+
+
+def test_met_run_keeps_its_figures():
+    run = crossings.Run("ss_cold_typ", "settle", "settle", "own")
+    finished(run, MET, [("settle", "0.61", "us"), ("vref_dip", "21.5", "mV")])
+    assert not run.failed
+    assert run.printed["glitch_nvs"] == "0.4"
+    assert run.status["vref_dip"] == "met on the schematic"
+    assert crossings.row_status(run, "settle") == "met on the schematic"
+    assert crossings.unmet([run]) == []
+
+
+def test_shortened_figure_list_is_read_from_the_logs(tmp_path):
+    run = crossings.Run("ff_hot_low", "dc", "dc", "own")
+    crossings.read_output(run, "dc ff_hot_low: dnl_lsb=0.04, offset48_mv=-0.6 and 12 more\n")
+    assert run.errors == []
+    assert run.printed == {"dnl_lsb": "0.04", "offset48_mv": "-0.6"}
+
+    log = tmp_path / "spec" / "dc" / "ff_hot_low" / "post.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("dnl_lsb = 0.040001\ninl_worst_signed = -0.077922\n")
+    crossings.read_logs(run, tmp_path)
+    assert run.printed["dnl_lsb"] == "0.04"
+    assert run.printed["inl_worst_signed"] == "-0.077922"
+
+
+def test_run_with_no_figure_is_failed_with_its_reason(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    run = crossings.Run("ss_cold_typ", "dc", "dc", "own")
+    log = tmp_path / run.folder / "spec" / "dc" / "ss_cold_typ" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("Circuit: dc\nsweep_error: the sweep stopped before its last step\n")
+
+    finished(run, QUIT)
+    assert run.failed
+    assert "exit code 1" in run.why
+    assert "sweep_error: the sweep stopped before its last step" in run.why
+    assert crossings.row_status(run, "dnl").startswith("failed: ")
+    assert {name for _, name in crossings.unmet([run])} == {"dnl", "inl", "gate_rail"}
+
+
+def test_run_that_printed_nothing_is_failed():
+    run = crossings.Run("ff_hot_low", "loop", "loop", "own", returncode=2)
+    run.why = crossings.reason(run, "Traceback\nRuntimeError: boom\n")
+    assert run.failed
+    assert run.why == "RuntimeError: boom"
+
+
+def test_missed_row_is_not_failed_but_unmet():
+    run = crossings.Run("ff_hot_low", "settle", "settle", "own", returncode=1)
+    finished(run, "row vref_dip, missed on the schematic: 75 mV (at most 60) at ff_hot_low\n"
+                  "row settle, met on the schematic: 0.3 us (at most 1.5) at ff_hot_low\n",
+             [("settle", "0.3", "us"), ("vref_dip", "75", "mV")])
+    assert not run.failed
+    assert [name for _, name in crossings.unmet([run])] == ["vref_dip"]
+    assert crossings.margin("75", ROWS["vref_dip"]) == pytest.approx(-15)
+    assert crossings.margin("57", ROWS["pm"]) == pytest.approx(2)
+    assert crossings.margin("nan", ROWS["pm"]) is None
+    assert crossings.margin("none", ROWS["pm"]) is None
+
+
+def test_cells_name_the_extracted_ladder(tmp_path):
+    run = crossings.Run("ss_cold_typ", "lshift", "lshift", "own")
+    cells = tmp_path / "spec" / "lshift" / "ss_cold_typ" / "cells.spice"
+    cells.parent.mkdir(parents=True)
+    cells.write_text("* The cells of bench lshift\n"
+                     "* gilrung_ladder, extracted by the project\n"
+                     "* gilrung_ladder\n.subckt gilrung_ladder vref vdac\n.ends gilrung_ladder\n"
+                     "* sg13g2_buf_1\n.subckt sg13g2_buf_1 X A VDD VSS\n.ends\n"
+                     "* gilrung_lshift\n.subckt gilrung_lshift in u ub d vdd vdd_lv vss\n.ends\n")
+    crossings.read_cells(run, tmp_path)
+    ladder, schematics, logic = crossings.circuit(run, "xdrv din stim vdd_lv 0 sg13g2_buf_1\n",
+                                                  CONFIG["library"]["cells"], "merged.spice")
+    assert ladder == "extracted (merged.spice)"
+    assert schematics == "lshift"
+    assert logic == "stdcell input buffer"
+
+
+def test_logic_form_follows_the_deck():
+    for bench, form in [("dc", "synthesised"), ("settle", "synthesised"), ("pad", "RTL"),
+                        ("loop", "none"), ("startup", "none")]:
+        text = (ROOT / "benches" / f"{bench}.sp").read_text()
+        assert form in crossings.logic_form(text)
+
+
+# ----------------------------------------------------------------------------
+# Table and record
+# ----------------------------------------------------------------------------
+
+def test_failed_run_stays_in_the_table_and_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings, "DOC", tmp_path / "crossings.rst")
+    (tmp_path / crossings.OUT).mkdir(parents=True)
+
+    good = crossings.Run("ss_cold_typ", "settle", "settle", "own", returncode=0, seconds=60)
+    finished(good, MET, [("settle", "0.61", "us"), ("vref_dip", "21.5", "mV")])
+    bad = crossings.Run("ss_cold_typ", "dc", "dc", "own", returncode=1, seconds=30)
+    finished(bad, QUIT)
+    runs = [good, bad]
+
+    context = {"command": "python3 sweeps/crossings.py", "date": "today",
+               "revision": ("abc123", []), "jobs": 3, "wall": 90}
+    crossings.write_doc(runs, CONFIG, {"settle": "", "dc": ""}, context)
+    text = crossings.DOC.read_text()
+    assert "failed: ngspice: exit code 1" in text
+    assert str(bad.folder) in text
+    assert "abc123" in text and "clean tree" in text
+    assert "vref_dip" in text
+
+    crossings.write_record(runs)
+    with open(tmp_path / crossings.RECORD, newline="") as handle:
+        records = list(csv.DictReader(handle))
+    assert len(records) == 5
+    assert [record["status"].startswith("failed") for record in records].count(True) == 3
