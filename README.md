@@ -233,11 +233,13 @@ ladder extracted from its drawn layout, and the drawn ladder passes DRC, LVS
 and its own rows. The Verilog-A model agrees with the transistors at every
 corner, the sequencer passes its self-checking bench and its reset test in
 Icarus, and its flow routes with no violation and closes setup and hold at
-both corners. Each block's benches were also run at the crossings of the
-specification's ranges outside CI, on the schematics, and met every row
-there (`doc/crossings.rst`). One part stands open in `signoff/pending`: the
-dc bench runs a stdcell stand-in for the sequencer instead of its
-synthesised netlist (section 5).
+both corners. Each block's shortest benches were also run outside CI at the
+crossings of the specification's ranges on 2026-12-25, on the merged
+extracted ladder with the other blocks as schematics (Gilrung crossings,
+section 2). Every figure met its row there, but the pad run at ff, 2.7 V,
+125 C stopped on a timestep too small at 3.30 us and gave no figure. One
+part stands open in `signoff/pending`: the dc bench runs a stdcell stand-in
+for the sequencer instead of its synthesised netlist (section 5).
 
 The datasheet is `doc/datasheet.rst`. The review findings and their coverage
 are in `doc/design_review.rst`, the design failures met so far in
