@@ -324,6 +324,8 @@ def logic_form(deck_text):
         return "synthesised sequencer netlist (stdcells in transistors)"
     if "benches/seq_cosim.spice" in includes:
         return "sequencer RTL in Icarus (d_cosim), stdcell output buffers"
+    if "benches/seq_code_path.spice" in includes:
+        return "stdcell stand-in for the sequencer, one buffer per bit"
     if re.search(r"\bsg13g2_\w+", deck_text):
         return "stdcell input buffer"
     return "none"

@@ -185,7 +185,7 @@ def test_cells_name_the_extracted_ladder(tmp_path):
 
 
 def test_logic_form_follows_the_deck():
-    for bench, form in [("dc", "synthesised"), ("settle", "synthesised"), ("pad", "RTL"),
+    for bench, form in [("dc", "stand-in"), ("settle", "synthesised"), ("pad", "RTL"),
                         ("loop", "none"), ("startup", "none")]:
         text = (ROOT / "benches" / f"{bench}.sp").read_text()
         assert form in crossings.logic_form(text)
