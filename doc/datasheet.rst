@@ -118,49 +118,49 @@ configuration.
      - DNL at the ladder output, every code, -40 and 125 C
      - at most 0.5 LSB
      - 0.046 LSB
-     - 0.052 LSB
+     - 0.051 LSB
      - ff_hot, -40 C
-     - extracted ladder, logic stand-in
+     - merged extracted ladder, logic stand-in
    * - dnl_mismatch
      - DNL at the ladder output, 30 mismatch samples per corner
      - at most 0.5 LSB
-     - 0.199 LSB
-     - 0.199 LSB
-     - tt, sample 8
-     - extracted ladder, logic stand-in
+     - 0.213 LSB
+     - 0.217 LSB
+     - ss_cold, sample 15
+     - merged extracted ladder, logic stand-in
    * - dnl_tight
      - DNL, stretch
      - at most 0.25 LSB
      - 0.046 LSB
-     - 0.052 LSB
+     - 0.051 LSB
      - ff_hot, -40 C
-     - extracted ladder, logic stand-in
+     - merged extracted ladder, logic stand-in
    * - dnl_tight_mismatch
      - DNL under mismatch, stretch
      - at most 0.25 LSB
-     - 0.199 LSB
-     - 0.199 LSB
-     - tt, sample 8
-     - extracted ladder, logic stand-in
+     - 0.213 LSB
+     - 0.217 LSB
+     - ss_cold, sample 15
+     - merged extracted ladder, logic stand-in
    * - inl
      - INL at out, endpoint fit over codes 48 to 255, -40 and 125 C
      - at most 1 LSB
-     - 0.082 LSB
-     - 0.091 LSB
+     - 0.083 LSB
+     - 0.090 LSB
      - ff_hot, -40 C
-     - extracted ladder, logic stand-in
+     - merged extracted ladder, logic stand-in
    * - offset
      - Offset at code 48, untrimmed, 30 mismatch samples per corner
      - -15 to 15 mV
-     - -3.87 to 3.24 mV
-     - -4.61 mV
-     - ff_hot, sample 30
-     - extracted ladder, logic stand-in
+     - -4.44 to 3.27 mV
+     - -5.02 mV
+     - ff_hot, sample 12
+     - merged extracted ladder, logic stand-in
    * - settle
      - Settling to 0.5 LSB, code 48 to 255, 10 pF
      - at most 1.5 us
-     - 0.377 us
-     - 0.529 us
+     - 0.380 us
+     - 0.532 us
      - ss_cold
      - extracted ladder, logic in transistors
    * - pm
@@ -215,9 +215,9 @@ configuration.
    * - model_inl
      - Largest per-code INL difference, model against transistors
      - at most 0.2 LSB
-     - 0.0063 LSB
+     - 0.0062 LSB
      - 0.0433 LSB
-     - ff_hot, code 91
+     - ff_hot
      - model, extracted ladder, logic in transistors
    * - seq_bench
      - Sequencer bench failures
@@ -257,8 +257,8 @@ configuration.
    * - lshift_toggle
      - Own: level-shifter toggle, VDD 3.6 V, VDD_LV 1.08 V, -40 C
      - at most 20 ns
-     - 1.30 ns
-     - 1.60 ns
+     - 5.59 ns
+     - 6.43 ns
      - ss_cold
      - schematic, extracted ladder as load
    * - pm_test
@@ -282,6 +282,27 @@ configuration.
      - 0.082 LSB
      - tt
      - extracted ladder, logic in transistors
+   * - vref_dip
+     - Own: largest excursion of the VREF pin, 48 to 255 and 127 to 128
+     - at most 60 mV
+     - 24.4 mV
+     - 24.4 mV
+     - tt, 127 to 128
+     - extracted ladder, logic in transistors
+   * - switch_overlap
+     - Own: current through both switches of a leg at once
+     - at most 10 uA
+     - 0.0016 uA
+     - 0.61 uA
+     - ff_hot
+     - extracted ladder, logic in transistors
+   * - supply_order_vref
+     - Own: VREF current with VDD and VDD_LV at 0 V
+     - at most 1 uA
+     - 45 pA
+     - 75 nA
+     - ff_hot
+     - extracted ladder, logic in transistors
    * - ladder_dnl
      - Drawn ladder alone: DNL, -40 and 125 C
      - at most 0.5 LSB
@@ -293,7 +314,7 @@ configuration.
      - Own: leg wiring spread, from the drawn shapes
      - at most 2 ohm
      - 
-     - 0.92 ohm
+     - 0.93 ohm
      - 
      - layout
    * - link_max
@@ -419,7 +440,7 @@ no assembled layout and no outline.
 ===============
 
 Every figure in the table of section 5 comes from one ``.ci/run`` from a
-clean clone with an empty HOME on 2026-12-25 (revision e23b3fb, 56.3 minutes on 8 cores, SIGNOFF PASS
+clean clone with an empty HOME on 2026-12-25 (revision 693e7fa, 76.9 minutes on 8 cores, SIGNOFF PASS
 for both configurations), at the revision named there. It built the
 ladder layout, the model, the sequencer's synthesis and its flow from source,
 then ran ``signoff run`` on both configurations. ``signoff/gilrung.toml``
@@ -469,9 +490,9 @@ Fault                 Slip                                        Caught by
 ====================  ==========================================  ===========================
 startup_leg_open      start-up leg left open                      startup, 48.2 us at ss_cold
 miller_cap_slip       Miller capacitor at four times its area     settle, 2.04 us at ss_cold
-lshift_pulldown_weak  latch pull-downs sized at typical supplies  lshift_toggle, 22.9 ns
+lshift_pulldown_weak  latch pull-downs sized at typical supplies  lshift_toggle, 28.6 ns
 seq_turn_repeat       255 held for a second edge at the turn      seq_bench, 261 failures
-link_track_narrow     TopMetal1 link tracks at minimum width      leg_spread, 2.25 ohm
+link_track_narrow     TopMetal1 link tracks at minimum width      leg_spread, 2.26 ohm
 ====================  ==========================================  ===========================
 
 The Miller fault also moves the model's fitted slew rate from 3.23 to
@@ -490,11 +511,12 @@ The limits of use are the following:
 * Codes 0 to 47 drive the ladder correctly, and the ladder's DNL holds at
   every code, but the buffer output cannot follow below about 0.2 V. The
   output is specified from code 48 only.
-* On a code step the switch gates inject charge into VREF. The 48 to 255
-  step draws a peak of 8.7 mA at tt and 11.1 mA at ff_hot from the 10 ohm source and dips VREF by
-  86.9 mV and 111.2 mV (Gilrung VREF load transient, section 2). The settling figure
-  includes that dip. A source of higher impedance must be decoupled on the
-  board so that its dip is no larger. The static VREF current is
+* On a code step the switching legs take charge from VREF. The pin moves by
+  at most 24.4 mV through the 10 ohm source (own row vref_dip), and VREF
+  delivers 0.27 to 3.27 pC beyond the ladder's static current (Gilrung VREF
+  load transient, section 2). The settling figure includes that
+  excursion. A source of higher impedance must be decoupled on the board so
+  that its excursion is no larger. The static VREF current is
   code-dependent, up to 77.1 uA (0.77 mV across the 10 ohm source) at the
   typical corner, as the model bench's ladder run gave it.
 * VDD must lie within 2.7 to 3.6 V and VDD_LV within 1.08 to 1.32 V. The

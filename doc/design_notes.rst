@@ -305,8 +305,9 @@ dc, -40 C      295.9       90.2          1e-7 (code 7)           5e-6 (code 48)
 dc, 125 C      23.5        7.6           8e-13 (code 0)          0
 =============  ==========  ============  ======================  ======================
 
-The ladder bench writes ten significant digits and the dc bench six (4.5),
-so a dc difference below one unit of the sixth digit does not show. At
+The ladder bench wrote ten significant digits and the dc bench, at that
+revision, six (4.5), so a dc difference below one unit of the sixth digit
+does not show. The dc bench now writes its records with wrdata as well. At
 -40 C, where the dc sweep falls back to gmin stepping at about half of its
 steps (4.6), out differed at codes 6, 7 and 48 only. The whole commands,
 with their extraction and match, took 35 s against 11 s for the ladder
@@ -327,7 +328,7 @@ margin_source_v          2.9478       2.9477
 At 125 C only latch_margin_v moved, from 0.32996 to 0.33 V. DNL was
 0.045554 and 0.044065 LSB in both dc runs, and 0.045869 and 0.043468 LSB
 in both ladder runs. A reltol of 1e-5 or 1e-6 on the first 33 steps of the
-dc sweep at -40 C, run by hand, went through on the flat netlist and
+dc sweep at -40 C, run in ngspice outside signoff, went through on the flat netlist and
 stopped with "timestep too small" on the merged one, so the benches' reltol
 of 1e-4 is not to be tightened without such a run.
 
@@ -458,7 +459,7 @@ needed 20, with gmin stepping at more codes, even with the sequencer's
 outputs disconnected, while the sequencer alone converges in about 25. A
 larger device gmin (1e-10 and 1e-9 S), a looser vntol (1e-5 and 1e-4 V),
 test_clk held high and Sparse in place of KLU were each tried on a 64-code
-copy of the dc deck at tt and 125 C, run in ngspice by hand, and took 55 to 78 s against 6.5 s without the logic. An
+copy of the dc deck at tt and 125 C, run in ngspice outside signoff, and took 55 to 78 s against 6.5 s without the logic. An
 iteration limit of 200, a 1e12 ohm node shunt and an abstol of 1e-10 did not
 help either. d_cosim cannot
 stand in for a DC sweep, because its outputs stay at their initial value

@@ -15,7 +15,8 @@ second review of the plan followed the same way. Each finding below gives the
 failing case, its severity, the fix that was taken, and the test or run that
 covers it with its result now. Results are from the `signoff run` of
 signoff/gilrung.toml and signoff/gilrung_ladder.toml inside `.ci/run` on
-2026-12-25 at revision e23b3fb unless another run is named. In that run every whole-DAC bench
+2026-12-25 at revision e23b3fb unless another run is named, and those of the fourth review from the
+``.ci/run`` of revision 693e7fa. In those runs every whole-DAC bench
 simulates the extracted ladder with the other blocks as schematics, and the
 logic in the form that the README gives for its bench.
 
@@ -313,7 +314,9 @@ are not built yet.
        nothing fails. The stand-in stays, listed as dc_logic_form with
        those reasons, and the own rows dnl_logic and inl_logic on the
        model bench's sweep of the synthesised netlist stand in.
-     - Not fixed. FIGURE_L1
+     - Not fixed, listed as dc_logic_form. In the same run dnl_logic read 0.048
+       LSB worst (ff_hot) and inl_logic 0.082 LSB (tt) on the model
+       bench's sweep of the synthesised netlist.
    * - L2
      - The VREF dip (109 mV at ff_hot on the 48 to 255 step) was taken for
        crossover, but is gate feedthrough of the up PMOS while qb falls
@@ -324,7 +327,14 @@ are not built yet.
        switch turns on only after the down switch is off and the down
        switch only after the up switch is off (Gilrung design notes,
        section 1.8).
-     - FIGURE_L2
+     - The settle bench holds vref_dip: 24.4 mV worst (tt, 127 to 128) against
+       60 mV, 24.3 mV at ff_hot and 18.9 mV at ss_cold. The switching
+       bench turns every leg on and off and reads the current through
+       both switches of a leg at once: 0.61 uA worst (ff_hot) against
+       the own row of 10 uA, where both switches fully on would pass
+       about 40 mA, and 0.83 fC in the 50 ns after an edge. The settle
+       bench also prints the VREF charge of each step (0.27 to 3.27 pC)
+       and the glitch impulse on 127 to 128 (1.21 nV s worst).
    * - L3
      - CI took 56 minutes on 8 cores, and the extracted ladder's 601
        fingers cost the dc bench a factor of ten.
@@ -332,7 +342,11 @@ are not built yet.
      - Parallel fingers merged into one device each (``make extract``),
        shown equal to the flat extraction on the ladder and dc benches
        (Gilrung design notes, section 4.8).
-     - FIGURE_L3
+     - Partly. The merged netlist matched the flat one within 1e-10 V on the
+       ladder bench and 5 uV on the dc bench at -40 C, in a tenth and a
+       third of the time. The whole ``.ci/run`` took 76.9 minutes on 8
+       cores with three other simulations sharing the machine, still
+       past 30 minutes (listed as ci_time, README section 3).
    * - L4
      - The model's offset, slew and GBW are not held against the
        transistors, so a wrong slew passes model_inl.
@@ -347,7 +361,9 @@ are not built yet.
      - minor
      - The dc bench prints the largest distance of any gate line from its
        rail, in mV.
-     - FIGURE_L5
+     - dc bench: 6.4 uV worst (ff_hot, sample 23), printed as gate_rail_max_mv.
+       The run stops with no figure when a line is more than 10 % of VDD
+       from its rail.
    * - L6
      - The current bench starts its measures at 1 A, so a failed measure
        would print a negative total.
@@ -364,4 +380,8 @@ are not built yet.
        through their channels with their gates at 0 V (0.34 to 0.66 mA).
        Both were removed, since neither conducts in normal operation
        (Gilrung design notes, section 1.7).
-     - FIGURE_M1
+     - supply_order bench, VREF up with VDD and VDD_LV at 0 V for 10 us, then
+       VDD ramped over 1 us: own row supply_order_vref 75 nA worst
+       (ff_hot) against 1 uA, 45 pA at tt. out while VDD rises with
+       VDD_LV at 0 V reads up to 674 mV, which comes with the logic-
+       supply detector.

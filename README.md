@@ -58,25 +58,25 @@ drawn by `make layout-png`.
 The table below gives the worst figure of each row over the corners tt
 (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, slow passives) and ff_hot (ff,
 3.6 V, 125 C, fast passives), at the temperatures, ramps and mismatch samples
-that each row names. Every whole-DAC figure simulates the extracted ladder
-(capacitance only, as signoff extracts it) with the level shifters, bias,
-buffer and test mux as transistor schematics, and the logic in the form that
-section 5 gives for its bench. signoff prints such rows as "met on the
-schematic", because part of the circuit is still schematic. The loop and
-startup rows simulate only schematic blocks. All figures were made by one
-`.ci/run` from a clean clone with an empty HOME on 2026-12-25 at revision
-e23b3fb, which ended with SIGNOFF PASS for both configurations. The typical
-column is from the same run.
+that each row names. Every whole-DAC figure simulates the ladder's merged
+extraction (capacitance only, parallel fingers merged) with the level
+shifters, bias, buffer and test mux as transistor schematics, and the logic
+in the form that section 5 gives for its bench. signoff prints such rows as
+"met on the schematic", because part of the circuit is still schematic. The
+loop and startup rows simulate only schematic blocks. All figures were made
+by one `.ci/run` from a clean clone with an empty HOME on 2026-12-25 at
+revision 693e7fa, which ended with SIGNOFF PASS for both configurations. The
+typical column is from the same run.
 
 | Row | Limit | Typical | Worst | Where | Circuit | Status |
 |---|---|---|---|---|---|---|
-| dnl (ladder output, -40 and 125 C) | at most 0.5 LSB | 0.046 LSB | 0.052 LSB | ff_hot, -40 C | extracted ladder, logic stand-in | met |
-| dnl_mismatch (30 samples per corner) | at most 0.5 LSB | 0.199 LSB | 0.199 LSB | tt, sample 8 | extracted ladder, logic stand-in | met |
-| dnl_tight (stretch) | at most 0.25 LSB | 0.046 LSB | 0.052 LSB | ff_hot, -40 C | extracted ladder, logic stand-in | met |
-| dnl_tight_mismatch (stretch) | at most 0.25 LSB | 0.199 LSB | 0.199 LSB | tt, sample 8 | extracted ladder, logic stand-in | met |
-| inl (out, codes 48 to 255) | at most 1 LSB | 0.082 LSB | 0.091 LSB | ff_hot, -40 C | extracted ladder, logic stand-in | met |
-| offset (code 48, 30 samples per corner) | -15 to 15 mV | -3.87 to 3.24 mV | -4.61 mV | ff_hot, sample 30 | extracted ladder, logic stand-in | met |
-| settle (48 to 255, 10 pF) | at most 1.5 us | 0.377 us | 0.529 us | ss_cold | extracted ladder, logic in transistors | met |
+| dnl (ladder output, -40 and 125 C) | at most 0.5 LSB | 0.046 LSB | 0.051 LSB | ff_hot, -40 C | extracted ladder, logic stand-in | met |
+| dnl_mismatch (30 samples per corner) | at most 0.5 LSB | 0.213 LSB | 0.217 LSB | ss_cold, sample 15 | extracted ladder, logic stand-in | met |
+| dnl_tight (stretch) | at most 0.25 LSB | 0.046 LSB | 0.051 LSB | ff_hot, -40 C | extracted ladder, logic stand-in | met |
+| dnl_tight_mismatch (stretch) | at most 0.25 LSB | 0.213 LSB | 0.217 LSB | ss_cold, sample 15 | extracted ladder, logic stand-in | met |
+| inl (out, codes 48 to 255) | at most 1 LSB | 0.083 LSB | 0.090 LSB | ff_hot, -40 C | extracted ladder, logic stand-in | met |
+| offset (code 48, 30 samples per corner) | -15 to 15 mV | -4.44 to 3.27 mV | -5.02 mV | ff_hot, sample 12 | extracted ladder, logic stand-in | met |
+| settle (48 to 255, 10 pF) | at most 1.5 us | 0.380 us | 0.532 us | ss_cold | extracted ladder, logic in transistors | met |
 | pm (10 pF) | at least 55 deg | 79.4 deg | 77.6 deg | ff_hot | schematic | met |
 | startup (1 us and 1 ms ramps) | at most 20 us | 2.49 us | 2.49 us | tt, 1 us ramp | schematic | met |
 | pad (code 255 from the sequencer, 125 C) | at most 0.25 LSB | 0.134 LSB | 0.159 LSB | ss_cold, 125 C | extracted ladder, logic in d_cosim | met |
@@ -84,30 +84,43 @@ column is from the same run.
 | psrr (stretch, 100 kHz) | at least 40 dB | 77.2 dB | 77.0 dB | ff_hot | extracted ladder, logic in transistors | met |
 | function_tt | at most 15 mV | 0.71 mV | | tt only | extracted ladder, logic in transistors | met |
 | function | at most 15 mV | 0.71 mV | 1.01 mV | ff_hot | extracted ladder, logic in transistors | met |
-| model_inl (largest per-code INL difference, codes 48 to 255) | at most 0.2 LSB | 0.0063 LSB | 0.0433 LSB | ff_hot, code 91 | model against extracted ladder, logic in transistors | met |
+| model_inl (largest per-code INL difference, codes 48 to 255) | at most 0.2 LSB | 0.0062 LSB | 0.0433 LSB | ff_hot | model against extracted ladder, logic in transistors | met |
 | seq_bench (failures) | 0 | 0 | 0 | | model, RTL in d_cosim | met |
-| seq_reset (unknown output bits) | 0 | 0 | 0 | RTL 0, gates 0 | Icarus | met |
+| seq_reset (unknown output bits) | 0 | 0 | 0 | | Icarus | met |
 | seq_setup (slow and fast, 5 % derate) | at least 0 ns | | 19.275 ns | slow | routed sequencer | met |
 | seq_hold (slow and fast, 5 % derate) | at least 0 ns | | 0.131 ns | fast | routed sequencer | met |
 | seq_route (routing, antenna and kit DRC) | 0 | | 0 | | routed sequencer | met |
-| lshift_toggle (own, 3.6 V, 1.08 V, -40 C) | at most 20 ns | 1.30 ns | 1.60 ns | ss_cold | extracted ladder as load | met |
+| lshift_toggle (own, 3.6 V, 1.08 V, -40 C) | at most 20 ns | 5.59 ns | 6.43 ns | ss_cold | schematic, extracted ladder as load | met |
 | pm_test (own, test path and pad) | at least 45 deg | 78.9 deg | 77.5 deg | ff_hot | schematic | met |
 | dnl_logic (own, ladder output) | at most 0.5 LSB | 0.045 LSB | 0.048 LSB | ff_hot | extracted ladder, logic in transistors | met |
 | inl_logic (own, out) | at most 1 LSB | 0.082 LSB | 0.082 LSB | tt | extracted ladder, logic in transistors | met |
+| vref_dip (own, VREF pin either way, 48 to 255 and 127 to 128) | at most 60 mV | 24.4 mV | 24.4 mV | tt, 127 to 128 | extracted ladder, logic in transistors | met |
+| switch_overlap (own, current through both switches of a leg) | at most 10 uA | 0.0016 uA | 0.61 uA | ff_hot | extracted ladder, logic in transistors | met |
+| supply_order_vref (own, VREF current with VDD and VDD_LV at 0 V) | at most 1 uA | 45 pA | 75 nA | ff_hot | extracted ladder, logic in transistors | met |
 
 The DNL, INL, pad and function figures are the largest absolute values over
 their codes. The dc bench also prints the signed worst and its code, the
-least latch margin of the level-shifter outputs (0.27 V from a rail at
-ss_cold), and vds minus vdsat of the buffer's tail, input, driver and source
-at codes 48 and 255 (least 0.587 V, 0.110 V, 0.078 V and 1.31 V).
+largest distance of any gate line (u, ub, d) from its rail (6.4 uV, ff_hot
+sample 23), and vds minus vdsat of the buffer's tail, input, driver and
+source at codes 48 and 255 (least 0.587 V, 0.110 V, 0.078 V and 1.31 V).
+The settle bench prints the charge that VREF delivers on each step beyond
+the ladder's new static current (0.27 to 2.62 pC on 48 to 255, 0.97 to
+3.27 pC on 127 to 128) and the glitch impulse at out on the 127 to 128 step,
+the area outside the band between the two code levels (0.84 nV s at tt,
+1.21 nV s at ff_hot, with a peak of 28 mV). The switching bench prints the
+charge through both switches of a leg in the 50 ns after a code edge
+(0.83 fC at ff_hot), and the supply_order bench prints out as its largest
+value while VDD rises with VDD_LV at 0 V (674 mV at ss_cold, since the
+latches then keep their power-up states).
 
 The fixed seeds of the mismatch rows draw one value for every device in the
 netlist, so the set of samples changes whenever devices are added or taken
 out. The schematic ladder's set had its worst DNL at 0.279 LSB (tt, sample
-1), which missed the stretch row dnl_tight_mismatch. The extracted ladder's
-set read 0.183 LSB, and with the logic stand-in in the dc bench this set
-reads 0.199 LSB (tt, sample 8). The ladder did not change between the three,
-and none of the sets is the more likely.
+1), the flat extraction's 0.183 and 0.199 LSB, and the merged extraction with
+the new level shifter reads 0.217 LSB (ss_cold, sample 15). The ladder's
+resistors did not change between them. The ladder bench's 300 samples at tt
+give a standard deviation of 0.073 LSB at code 128 (Gilrung design notes,
+section 1.6).
 
 The drawn ladder has its own configuration, `signoff/gilrung_ladder.toml`,
 whose run in the same `.ci/run` gave SIGNOFF PASS. Its figures are below. The
@@ -129,10 +142,10 @@ Five planted faults were caught in the same run, each a patch applied to a
 copy. With the start-up leg left open the 1 ms ramp reads 48.2 us at
 ss_cold, with the Miller capacitor at four times its area the settling time
 reads 2.04 us at ss_cold, with the latch pull-downs sized at typical supplies
-the level shifter takes 22.9 ns at ss_cold, with the turn of the sequencer
+the level shifter takes 28.6 ns at ss_cold, with the turn of the sequencer
 holding 255 for a second edge the sequencer bench counts 261 failures, and
 with the TopMetal1 link tracks at their minimum width the leg spread reads
-2.25 ohm. The Miller fault also moves the model's fitted slew rate from
+2.26 ohm. The Miller fault also moves the model's fitted slew rate from
 3.23 to 0.92 V/us at tt (Gilrung behavioural model, section 6).
 
 ## 3 Use
@@ -215,27 +228,39 @@ schematic.
 
 The time of each bench in the `.ci/run` above, taken from the first and
 last file of each run folder, is given below. Runs share the 8 cores, so
-these are wall minutes of single-threaded runs, about their CPU time.
+these are wall minutes of single-threaded runs, about their CPU time. Three
+simulations of `make crossings` shared the machine for the first hour of
+that run, so every figure here is somewhat longer than on an idle machine.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| dc | 96 | 163.7 |
-| pad (255 test_clk edges, d_cosim) | 3 | 78.6 |
-| model (block runs, model, macro with the synthesised logic) | 3 | 32.2 |
-| function | 3 | 10.2 |
-| settle | 3 | 8.7 |
-| sequencer | 1 | 3.6 |
-| lshift | 3 | 3.1 |
-| psrr, current, loop, startup | 13 | 2.1 |
+| dc | 96 | 347.6 |
+| pad (255 test_clk edges, d_cosim) | 3 | 60.0 |
+| model (block runs, model, macro with the synthesised logic) | 3 | 16.9 |
+| settle | 3 | 13.1 |
+| function | 3 | 10.9 |
+| switching | 3 | 10.2 |
+| sequencer | 1 | 3.7 |
+| supply_order | 3 | 3.2 |
+| psrr, current, lshift, startup, loop | 16 | 2.3 |
 | flow (reads the reports of `make flow`) | 1 | 0.0 |
-| Total of the benches | | 302.2 |
+| Total of the benches | | 467.9 |
 
-The planted faults took 231 s of wall time and the ladder configuration
-about 3 minutes. The whole `.ci/run` took 56.3 minutes on 8 cores, past the
-30 minutes that the specification aims at, and inside CI's limit of
-120 minutes. The pad bench's three runs of about 26 minutes each started
-late in the run and set its end. On 2 cores the check would take about
-160 minutes, past that limit.
+| Step | Minutes |
+|---|---|
+| Installs, layout, extraction, model, synthesis, flow, `signoff/gilrung_ladder.toml` with its fault, pending list and pytest | 6.1 |
+| `signoff/gilrung.toml`, every row | 64.2 |
+| `signoff/gilrung.toml`, four planted faults | 6.6 |
+| Whole `.ci/run` | 76.9 |
+
+The whole `.ci/run` took 76.9 minutes on 8 cores, past the 30 minutes that
+the specification aims at (listed as ci_time), and inside CI's limit of 120
+minutes. signoff started the dc bench's 96 runs first and the pad bench's
+three runs of about 20 minutes each after them, whatever the order of the
+benches in the configuration, so those runs set the time. The dc runs took
+about twice the minutes of the run before. Part of that is the extra load,
+and the rest was not traced. On 2 cores the check would take well over CI's
+limit.
 
 ## 4 Status
 
@@ -248,9 +273,13 @@ both corners. Each block's shortest benches were also run outside CI at the
 crossings of the specification's ranges on 2026-12-25, on the merged
 extracted ladder with the other blocks as schematics (Gilrung crossings,
 section 2). Every figure met its row there, but the pad run at ff, 2.7 V,
-125 C stopped on a timestep too small at 3.30 us and gave no figure. One
-part stands open in `signoff/pending`: the dc bench runs a stdcell stand-in
-for the sequencer instead of its synthesised netlist (section 5).
+125 C stopped on a timestep too small at 3.30 us and gave no figure. Each
+leg's two switches are driven through three gate lines so that they never
+conduct together (the switching bench reads at most 0.61 uA through both),
+VREF moves by at most 24.4 mV on a code step, and VREF may come up before
+VDD. Three items stand open in `signoff/pending`: the CI time (section 3),
+the dc bench's stdcell stand-in for the sequencer (section 5), and the
+failed pad crossing.
 
 The datasheet is `doc/datasheet.rst`. The review findings and their coverage
 are in `doc/design_review.rst`, the design failures met so far in
