@@ -159,7 +159,8 @@ through the 10 ohm source. Slow edges on u
 and ub spread that charge over about 3 ns, but a slow fall of u then let d
 rise while the up switch still conducted, and 9.4 mA flowed through a leg
 at ff_hot. Each line is now gated by a sense inverter on the other (a strong
-NMOS against a long PMOS, with its threshold near 0.8 V), so u rises only
+NMOS against a weak, long PMOS, with its threshold well below half VDD), so
+u rises only
 once d has fallen and d rises only once u has fallen, and the edges can be
 as slow as the VREF source needs. The scratch runs above were
 ``signoff sim`` runs of a bench outside the project on 2026-12-25. The

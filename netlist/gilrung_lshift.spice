@@ -39,7 +39,7 @@ xnuap     nu    y     vdd   vdd   sg13_hv_pmos w=1u   l=0.4u  ng=1
 xnubp     nu    dlow  vdd   vdd   sg13_hv_pmos w=1u   l=0.4u  ng=1
 
 xoutun    u     nu    vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1  ; up NMOS off over 3 ns at ff, 125 C
-xoutup    u     nu    vdd   vdd   sg13_hv_pmos w=1u   l=0.4u  ng=1  ; up NMOS on over 4 ns at ff, 125 C
+xoutup    u     nu    vdd   vdd   sg13_hv_pmos w=1u   l=0.4u  ng=1  ; up NMOS on over several ns
 
 xnubn2    nub   nu    vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1
 xnubp2    nub   nu    vdd   vdd   sg13_hv_pmos w=2u   l=0.4u  ng=1
@@ -60,14 +60,14 @@ xndbn     nda   ulow  vss   vss   sg13_hv_nmos w=2u   l=0.45u ng=1
 xndap     nd    x     vdd   vdd   sg13_hv_pmos w=2u   l=0.4u  ng=1
 xndbp     nd    ulow  vdd   vdd   sg13_hv_pmos w=2u   l=0.4u  ng=1
 
-xoutdn    d     nd    vss   vss   sg13_hv_nmos w=6u   l=0.45u ng=2  ; down NMOS off in under 1 ns
+xoutdn    d     nd    vss   vss   sg13_hv_nmos w=6u   l=0.45u ng=2  ; down NMOS off within about 1 ns
 xoutdp    d     nd    vdd   vdd   sg13_hv_pmos w=1u   l=0.4u  ng=1
 
 * ----------------------------------------------------------------------------
 * Gate-line senses
 * ----------------------------------------------------------------------------
-* A strong NMOS against a long PMOS puts each threshold near 0.8 V, close to
-* the switch threshold, so a line reads low only once its switch is off.
+* A strong NMOS against a weak, long PMOS pulls each threshold well below
+* half VDD, so a line reads low only once its switch is nearly off.
 
 xsenun    ulow  u     vss   vss   sg13_hv_nmos w=2u   l=0.45u ng=1
 xsenup    ulow  u     vdd   vdd   sg13_hv_pmos w=0.5u l=2u    ng=1
