@@ -59,9 +59,10 @@ ctest pad 0 20p
 * KLU rather than Sparse 1.3, because with Sparse the warm-started sweep
 * stalled at -40 C on single-bit steps with the buffer following the ladder.
 * The 1e11 ohm shunt on every node conditions the extracted resistor bodies
-* (1e15 ohm to ground) and the stdcells' internal nodes, which cut the steps
-* that fall back to gmin stepping by three quarters at -40 C. It moved no code
-* by more than 2 uV.
+* (1e15 ohm to ground) and the stdcells' internal nodes. With the synthesised
+* sequencer at tt and -40 C it cut the steps that fall back to gmin stepping
+* from 120 to 30 and moved no code by more than 2 uV (Gilrung design notes,
+* section 4.9).
 .option klu rshunt=1e11
 
 .control

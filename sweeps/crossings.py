@@ -19,6 +19,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from gilrung.tables import rst_table  # noqa: E402
+
 CONFIG = "sweeps/gilrung_sweeps.toml"
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.rst")
@@ -359,18 +363,6 @@ def limit_text(row):
     if "min" in row:
         return f"at least {row['min']}{unit}"
     return f"at most {row['max']}{unit}"
-
-
-def rst_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(),
-             rule]
-    for row in rows:
-        lines.append("  ".join(str(cell).ljust(width)
-                               for cell, width in zip(row, widths)).rstrip())
-    lines.append(rule)
-    return lines
 
 
 def passives(corner):

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gilrung.linearity import LinearityError, measure, read_sweep  # noqa: E402
+from gilrung.tables import rst_table  # noqa: E402
 
 RECORD = "ladder.txt"
 
@@ -133,17 +134,6 @@ def limit_label(limit):
     return f"{limit:.2f}".replace(".", "p")
 
 
-def print_table(header, rows):
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    print(rule)
-    print("  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip())
-    print(rule)
-    for row in rows:
-        print("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
-    print(rule)
-
-
 def summarise(folder, expected, command, bench="ladder", corner="tt"):
     try:
         samples, others = collect(folder, expected, bench, corner)
@@ -155,11 +145,12 @@ def summarise(folder, expected, command, bench="ladder", corner="tt"):
     worst = spread(samples, lambda sample: sample.worst)
     at_msb = sum(1 for sample in samples if sample.worst_code == MSB_CODE)
 
-    print_table(["Figure (LSB)", "Samples", "Mean", "Std dev", "Worst", "Sample"],
-                [[f"DNL at code {MSB_CODE}", str(len(samples)), f"{msb.mean:+.4f}",
-                  f"{msb.sigma:.4f}", f"{msb.worst:+.4f}", str(msb.worst_sample)],
-                 ["Worst |DNL|", str(len(samples)), f"{worst.mean:.4f}",
-                  f"{worst.sigma:.4f}", f"{worst.worst:.4f}", str(worst.worst_sample)]])
+    header = ["Figure (LSB)", "Samples", "Mean", "Std dev", "Worst", "Sample"]
+    rows = [[f"DNL at code {MSB_CODE}", str(len(samples)), f"{msb.mean:+.4f}",
+             f"{msb.sigma:.4f}", f"{msb.worst:+.4f}", str(msb.worst_sample)],
+            ["Worst |DNL|", str(len(samples)), f"{worst.mean:.4f}",
+             f"{worst.sigma:.4f}", f"{worst.worst:.4f}", str(worst.worst_sample)]]
+    print("\n".join(rst_table(header, rows)))
 
     print(f"samples = {len(samples)}")
     print(f"dnl{MSB_CODE}_mean_lsb = {msb.mean:+.6f}")

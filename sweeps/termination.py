@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gilrung.linearity import LinearityError, measure, read_sweep  # noqa: E402
+from gilrung.tables import rst_table  # noqa: E402
 
 DECK = ROOT / "benches" / "ladder.sp"
 RECORD = "termination.csv"
@@ -187,14 +188,7 @@ def summarise(folder, command, bench="termination", expected=None):
         rows.append([f"{correction:+.2f}"]
                     + [f"{table[(case, correction)]:.4f}" for case in cases]
                     + [f"{worst[correction]:.4f}", f"{worst_msb[correction]:.4f}"])
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    print(rule)
-    print("  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip())
-    print(rule)
-    for row in rows:
-        print("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
-    print(rule)
+    print("\n".join(rst_table(header, rows)))
 
     print(f"best_correction_um = {best:+.2f}")
     print(f"worst_dnl_best_lsb = {worst[best]:.4f}")
