@@ -10,7 +10,7 @@ JOBS    ?= $(shell nproc)
 PYTHON  ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all layout layout-png extract curves model seq flow sim crossings termination mismatch check signoff pending test clean
+.PHONY: all layout layout-png extract curves model seq flow sim crossings termination mismatch cost check signoff pending test clean
 
 all: check
 
@@ -106,6 +106,14 @@ SAMPLES := 300
 mismatch: extract
 	signoff sim $(LADDER) ladder --corner tt --samples $(SAMPLES) -j 2 --out build/mismatch
 	$(PYTHON) sweeps/mismatch.py build/mismatch --samples $(SAMPLES)
+
+# ----------------------------------------------------------------------------
+# Simulation cost
+# ----------------------------------------------------------------------------
+# Runs, single-thread minutes, rows kept and gmin fallbacks of each bench,
+# read from the run folders that the last sign-off run left.
+cost:
+	$(PYTHON) -m gilrung.cost build/signoff
 
 # ----------------------------------------------------------------------------
 # Continuous integration
