@@ -41,6 +41,11 @@ cload out 0 10p
 rtest pad 0 10meg
 ctest pad 0 20p
 
+* KLU, chosen by measurement (Gilrung design notes, section 4.11): at ss_cold
+* the run took 82 s with Sparse 1.3 and 24 s with KLU, which printed
+* the same figures at every corner.
+.option klu
+
 .control
 save v(out) i(vdd) i(vref)
 tran 5n 20u 0 20n

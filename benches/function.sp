@@ -52,6 +52,11 @@ cload out 0 10p
 rtest pad 0 10meg
 ctest pad 0 20p
 
+* KLU, chosen by measurement (Gilrung design notes, section 4.11): at ss_cold
+* the run took 348 s with Sparse 1.3 and 77 s with KLU, which printed
+* the same figures at every corner.
+.option klu
+
 .control
 save v(out)
 tran 5n 32u 0 20n

@@ -67,6 +67,10 @@ cbreak_thigh  inject    inn_thigh 1
 * Each case must follow its level within 20 mV at DC and cross unity loop gain
 * once, or the figures of that group are not printed and the row fails.
 
+* Sparse 1.3, ngspice's default: KLU took longer here at every corner and
+* moved pm_test_high_deg in its fifth digit at tt (Gilrung design notes,
+* section 4.11).
+
 .control
 save all
 op

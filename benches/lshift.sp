@@ -40,6 +40,12 @@ xladder vref vdac u7 0 0 0 0 0 0 0 ub7 vdd vdd vdd vdd vdd vdd vdd
 * three gate lines at half VDD. A shifter that never flips leaves a measure
 * unset, and then no figure is printed so that the row fails.
 
+* KLU, chosen by measurement (Gilrung design notes, section 4.11): at ss_cold
+* the run took 12 s with Sparse 1.3 and 10 s with KLU, which printed
+* the same figures at every corner
+* but the residues of the low lines, which moved by a few fV.
+.option klu
+
 .control
 run
 

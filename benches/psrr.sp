@@ -41,6 +41,11 @@ cload out 0 10p
 rtest pad 0 10meg
 ctest pad 0 20p
 
+* KLU, chosen by measurement (Gilrung design notes, section 4.11): at ss_cold
+* the run took 37 s with Sparse 1.3 and 13 s with KLU, which printed
+* the same figures at every corner.
+.option klu
+
 .control
 op
 

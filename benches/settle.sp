@@ -43,6 +43,11 @@ cload out 0 10p
 rtest pad 0 10meg
 ctest pad 0 20p
 
+* KLU, chosen by measurement (Gilrung design notes, section 4.11): at ss_cold
+* the run took 392 s with Sparse 1.3 and 83 s with KLU, which printed
+* the same figures at every corner.
+.option klu
+
 .control
 save v(out) v(c7) v(c6) v(vref) i(vref)
 tran 1n 10u 0 2n

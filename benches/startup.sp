@@ -52,6 +52,9 @@ vhold     hold 0  dc {vdd} pwl(0 0 {0.95 * tramp} 0 {0.95 * tramp + 10n} {vdd})
 * read as settled. Both it and the final current must lie within 4 to 25 uA,
 * which is 0.4 to 2.5 times the 5 uA of each of the two branches.
 
+* Sparse 1.3, ngspice's default: with KLU ready_us moved from 1.1303 to
+* 1.1186 us at ss_cold on the 1 ms ramp (Gilrung design notes, section 4.11).
+
 .control
 save v(vdd) v(out) i(vsense) @n.xbias.xkick.nsg13_hv_nmos[ids]
 op

@@ -46,6 +46,10 @@ ctest pad 0 20p
 * The VREF current is read as its largest value, first while VDD is still at
 * 0 V and then over the whole run. out is read as its largest value.
 
+* Sparse 1.3, ngspice's default: with KLU the solver's residue in the
+* VREF current moved from 4.9e-6 to 2.6e-7 uA at ss_cold (Gilrung design
+* notes, section 4.11).
+
 .control
 save v(out) v(vdd) v(vdd_lv) i(vref)
 tran 5n 30u 0 20n

@@ -57,6 +57,11 @@ ctest pad 0 20p
 * on both sides would pass about 40 mA. The charge is the through current's
 * integral over the 50 ns after a code edge, the largest of the seven.
 
+* KLU, chosen by measurement (Gilrung design notes, section 4.11): at ss_cold
+* the run took 341 s with Sparse 1.3 and 71 s with KLU, which printed
+* the same figures at every corner.
+.option klu
+
 .control
 save v(vref) i(vref)
 + @n.xdut.xladder.xhv_nmos_sw0_u0_vref_vss.nsg13_hv_nmos[ids] @n.xdut.xladder.xhv_pmos_sw0_ub0_vref_vref.nsg13_hv_pmos[ids]
