@@ -59,6 +59,8 @@ save v(out) v(pad) v(vdd_lv) v(xdut.seq7) v(xdut.seq6) v(xdut.seq5) v(xdut.seq4)
 + v(xdut.seq3) v(xdut.seq2) v(xdut.seq1) v(xdut.seq0)
 * A 10 ns largest step, because with 20 ns the run stopped at ff_hot, 125 C
 * with a timestep too small on a level-shifter node at 25.7 us.
+* d_cosim lowers trtol from 7 to 1 for the whole circuit; xtrtol keeps 7.
+set xtrtol=7
 tran 5n 31u 0 10n
 
 * code reached
