@@ -381,6 +381,171 @@ both forms agreed within 0.3 uV at tt and -40 C, and the model bench
 sweeps the synthesised netlist over every code at every corner (own rows
 dnl_logic and inl_logic).
 
+4.10 DC sweep falling back to gmin stepping
+-------------------------------------------
+In the clean-clone CI that this section starts from, about half of the dc
+bench's steps fell back to gmin stepping at -40 C and in the mismatch samples
+(Gilrung architecture, section 9.8). The bench as it stood before this
+section (revision b9194f8), run with ``signoff sim signoff/gilrung.toml dc
+-j 5`` on 2026-12-25, took 100.0 single-thread minutes for its 96 runs with
+6,073 fallbacks, the longest run 185 s (ss_cold, sample 10). All runs of
+this section shared a machine whose CPU time was about half stolen by its
+host (vmstat), so their seconds compare only within one table.
+
+Where it failed. The runs below are ngspice runs of copies of signoff's run
+folders, with the sweep cut to its first 64 steps where the table says so,
+traced through libngspice so that each fallback is tied to its step.
+
+* ss_cold, -40 C, 64 steps: 29 fallbacks, mixed bits. With the buffer's input
+  held at 0.6 V, or driven by an ideal source that follows the Gray code's
+  value, 1 (the first point). The latches alone and the buffer alone
+  converge; the buffer's loop fails when the Newton iterates of a latch flip
+  move vdac (the nulling resistor then warns of voltages beyond its vmax).
+  From such an iterate the loop sits in a rail state (first near 0.76 V, out
+  near 10 mV), and plain Newton does not bring it back within 100
+  iterations; itl2 1000 still left 17.
+* The buffer alone with an ideal input fails every step up from its low
+  rail (0.05 V or less) to 0.9 V, and converges on steps of a factor of two.
+* ss_cold, sample 20, and ff_hot at -40 C, with the flip taken apart from
+  the buffer (below): every fallback left is at the flip itself. The level
+  shifter alone at ff, 3.6 V, 1.32 V, -40 C, switched 0 to 1 to 0 through two
+  stdcell buffers, fell back at 33 of 64 points, every rising flip and no
+  falling one. With its input inverter replaced by an ideal complement it
+  fell back once. A 1 Gohm resistor on each NAND stack node, Sparse in place
+  of KLU, gmin 1e-10, rshunt 1e9, abstol 1e-9, pivrel 0.1 and itl2 of 100,
+  200 and 400 changed nothing. The same shifter converged at 3.3 V and at
+  VDD_LV 1.2 V and failed at 2.7 V and at 1.08 V, and a sweep of its input in
+  10 mV steps fell back once, at the fold of the latch.
+
+Cause. Both are the solver's. Every code has one operating point: the
+buffer with an ideal input and each latch alone reach it by plain Newton,
+and gmin stepping reaches the same point within 0.1 uV. The kit's MOS
+models run as OSDI devices with no voltage limiting, and ngspice damps node
+voltages only in operating points, not between the points of a DC sweep, so
+an undamped Newton step across a latch's fold, with exponential currents at
+-40 C, lands where it cannot return from.
+
+Mend, in the bench. Each code takes nine sweep points. The latch flips at
+the first with VREF at 0 V, so that vdac cannot move whatever the latch's
+iterates do; VREF then doubles from 0.05 V to 1.2 V; the point at 1.2 V is
+solved twice and the second is read; the last point returns VREF to 0 V.
+Below 0 C every point is solved first at 27 C and then at the run's
+temperature, so the latch flips at 27 C. A single solve after a step of VREF
+or temperature stops inside Newton's voltage tolerance (reltol 1e-4 of
+1.2 V): the repeated point removed an error of up to 23 uV on the switch
+nodes and vdac, and the margins of the buffer's devices at -40 C, which the
+first stage's high-impedance output sets, are read from operating points
+solved afresh at codes 48 and 255. The attempts, in order:
+
+=========================================================  ==========  ===========  ======================
+Attempt (ss_cold, -40 C unless named)                      Time        Fallbacks    Largest change
+=========================================================  ==========  ===========  ======================
+Bench as it stood, 64 steps                                26.8 s      29           reference
+VREF 0 V at the flip, then 1.2 V in one step, 64 steps     35.7 s      37           not compared
+VREF 0, 0.02, 1.2 V; 0, 0.2, 1.2 V; 64 steps               38.8, 25.6  39, 16       not compared
+VREF 0, 0.3, 1.2 V, 64 steps at ss_cold; 256 at tt         10.3, 126   1, 142       not compared
+VREF 0, 0.1, 0.4, 1.2 V, 256 steps                         36.3 s      2            not compared
+VREF doubling from 0.05 to 1.2 V, read once, 256 steps     32.9 s      1            23 uV (vdac, code 144)
+Same, 1.2 V solved twice, 256 steps                        35.8 s      1            0.0008 uV
+Same at tt, -40 C, against 16.5 s for the bench as it was  30.7 s      1            not compared
+Whole bench, 96 runs, 8 at a time                          71.1 min    2,342        0.2 uV (DNL, sample)
+Level shifter's bit in two steps, 0.3 to 0.7 of VDD_LV     not timed   33 of 64     shifter alone
+VDD lowered to 3.3, 3.0, 2.0, 1.0 V at the flip            not timed   1, 33, 1, 1  shifter alone
+Flip at 27 C, then -40 C, shifter alone                    not timed   1 of 64      shifter alone
+Flip at 27 C, VREF at 1.2 V throughout, 256 steps          26 to 99 s  8 to 84      not compared
+Flip at 27 C, VREF 0, 0.1, 0.4, 1.2, 1.2 V, 256 steps      59 to 93 s  15 to 64     not compared
+Flip at 27 C with the nine points, ss, ff, tt, 2 samples   63 to 70 s  1 each       2.5 uV (out, code 3)
+Flip at 0 C with the nine points, ss, tt, 4 samples        44 to 58 s  1 to 7       not compared
+Whole bench, flip at 27 C below 0 C, 6 at a time           74.4 min    129          50 uV (margin_input_v)
+Same, margins below 0 C from fresh operating points        see below   see below    see below
+=========================================================  ==========  ===========  ======================
+
+The times of the single runs were taken with six to eight runs at a time.
+The two whole-bench rows ran with ``signoff sim signoff/gilrung.toml dc`` on
+2026-12-25, against the bench as it stood run the same way. In the second,
+margin_input_v at ff_hot, -40 C, moved from 0.234343 to 0.234293 V, and an
+operating point solved afresh at code 48 gave 0.234343 V; the fresh
+operating points of the last row give 0.234343 V again, and the ff_hot,
+-40 C run then took 55 s with three fallbacks, one for each cold start.
+Across the 96 runs of the second whole-bench row, against the bench as it
+stood, DNL moved by at most 4.4e-5 LSB (ff_hot, sample 12), INL by 1.8e-5 LSB,
+the offset at code 48 by 0.42 uV, and every other printed figure by less
+than 1 uV but the margins above. Two single codes of the output records
+moved by more than 5 uV, code 143 of ff_hot sample 11 by 17.1 uV and code 38
+of tt sample 7 by 13.3 uV; an operating point solved afresh at each of them
+gave the new value to 0.01 uV, so the earlier warm start had stopped short
+there. Neither code sets a printed figure of its run.
+
+The ff_hot sample 23, at 125 C, still falls back at 33 points, and the
+synthesised-logic sweep of the model bench does not gain: with the same
+nine points and the flip at 27 C its ss_cold run took 494 s with 35
+fallbacks against 250 s with 64 and printed the same figures, so the model
+bench keeps its one point for each code. The sweep that the model bench
+keeps is named in section 6.5.
+
+4.11 Solver of each transient and AC deck
+-----------------------------------------
+Sparse 1.3 spends most of an ss_cold transient factoring its matrix (Tool
+notes, section 2, item 17, gives 290 s of 419 s for settle). Each
+deck was run with and without ``.option klu`` at every corner with
+``signoff sim signoff/gilrung.toml BENCH --corner C --samples 0`` on
+2026-12-25, both forms side by side and up to eight runs at a time. Times
+are those runs' wall seconds.
+
+============  =========================  ======================  ========================================
+Deck          Sparse, tt / ss_cold / ff  KLU, tt / ss_cold / ff  Printed figures with KLU
+============  =========================  ======================  ========================================
+settle        93 / 392 / 90              79 / 83 / 74            all equal
+switching     78 / 341 / 75              71 / 71 / 63            all equal
+function      81 / 348 / 76              65 / 77 / 67            all equal
+current       23 / 82 / 26               20 / 24 / 22            all equal
+psrr (AC)     14 / 37 / 15               16 / 13 / 13            all equal
+lshift        13 / 12 / 12               11 / 10 / 11            low-line residues of 1e-11 V moved by fV
+supply_order  33 / 71 / 32               29 / 34 / 29            VREF current residue 4.9e-6 to 2.6e-7 uA
+startup       2.6 / 2.3 / 2.3            2.6 / 2.9 / 2.4         ready_us 1.1303 to 1.1186 us (ss_cold)
+loop (AC)     1.4 / 1.7 / 1.3            1.9 / 2.1 / 2.6         pm_test_high_deg 78.958 to 78.959 (tt)
+============  =========================  ======================  ========================================
+
+The first six decks take KLU. supply_order, startup and loop keep Sparse:
+their figures moved beyond their printed precision, and their runs are
+short either way. No deck runs ``.noise``.
+
+4.12 Pad bench timestep
+-----------------------
+The pad bench's d_cosim devices make ngspice lower trtol from 7 to 1 for
+the whole circuit, so every node's truncation-error bound is seven times
+tighter than in the other transients, and the run accepted 111,561
+timepoints at tt, 125 C (Tool notes, section 2, item 14). The deck
+now sets ``xtrtol`` to 7 before its ``tran``, which keeps SPICE's default.
+With ``signoff sim signoff/gilrung.toml pad --samples 0`` on 2026-12-25
+(two runs at a time beside other simulations) the runs accepted 61,740
+timepoints at tt, 58,910 at ss_cold and 63,582 at ff_hot, and took 598 s,
+595 s and 388 s. The figures were 0.13376, 0.15872 and 0.11883 LSB,
+the same to five digits as with trtol 1 (0.15872 and 0.11883 LSB in runs of
+the deck before this change at ss_cold and ff_hot, 788 s for the pair two at
+a time, and 0.13376 LSB at tt in Tool notes, section 2, item 14). The test clock's 255 edges, the check of
+code 255 and the window from 29 to 31 us are unchanged. What sets the step is the code change at each
+rising edge. A bare ngspice run of the tt deck with ``rusage all`` and its
+accepted times written out (2026-12-25) accepted 61,740 and rejected 23,315
+timepoints in 304,292 iterations, 372 s of its 444 s spent loading the
+devices. Of about 240 timepoints in each 100 ns period, 170 lie from 2 to
+10 ns after the rising edge, where the sequencer's outputs step, a level
+shifter flips and the ladder's switches and the buffer move, 20 lie within
+1 ns of each clock edge, and the rest of the period takes about 15. The
+largest step of 10 ns therefore sets little, and the code steps themselves
+set the rest.
+
+The crossing at ff, 2.7 V, VDD_LV 1.32 V and 125 C stopped with "timestep
+too small" at 3.30216 us with trtol 1, 2.2 ns after the 24th rising edge as
+the outputs stepped from code 23 to 24. With trtol 7 it ran through with
+``signoff sim sweeps/gilrung_sweeps.toml pad --corner ff_hot_low`` on
+2026-12-25 in 447 s and read 0.13952 LSB. The stop lies in the step
+control under the seven times tighter bound: with the bound that every other
+transient of the project uses, the same circuit passes that code step and
+the run gives its figure. Whether ngspice's control should have found a
+step there with trtol 1 was not traced further.
+
+
 5. Ladder layout
 ================
 
