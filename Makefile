@@ -118,12 +118,14 @@ cost:
 # ----------------------------------------------------------------------------
 # Continuous integration
 # ----------------------------------------------------------------------------
-# The pending list and the linearity cases are printed whatever the verdict,
-# and the target then fails if the sign-off run did.
+# The pending list, the cost table and the linearity cases are printed
+# whatever the verdict, and the target then fails if the sign-off run did or
+# a run folder cannot be read.
 check: extract model seq flow
 	@status=0; signoff run $(LADDER) || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== make cost"; $(PYTHON) -m gilrung.cost build/signoff || status=1; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
 
