@@ -10,7 +10,9 @@
 # single-thread minutes. From each log this reads the rows that ngspice
 # kept ("No. of Data Rows", the accepted timepoints of a transient or the
 # points of a sweep) and the fallbacks to gmin stepping. Runs are grouped by
-# bench; every run under a planted fault's folder goes into one group.
+# bench; every run under a planted fault's folder goes into one group. A
+# folder with run folders below it, as a fault's whole run, is not counted
+# again.
 #
 #   python3 -m gilrung.cost [build/signoff]
 
@@ -91,7 +93,12 @@ def collect(root):
     groups = {}
     for config in sorted(path for path in root.iterdir() if path.is_dir()):
         starts = sorted(list(config.rglob("run.log.cmd")) + list(config.rglob("command.log.cmd")))
+        folders = {start.parent for start in starts}
         for start in starts:
+            # A planted fault's own run.log spans the sign-off run of its
+            # copy, whose runs have folders of their own below it.
+            if any(folder != start.parent and start.parent in folder.parents for folder in folders):
+                continue
             relative = start.parent.relative_to(config)
             span, rows, fallbacks = read_run(start)
             key = (config.name, group_of(relative))

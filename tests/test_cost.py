@@ -62,11 +62,13 @@ def test_known_spans_either_order(tmp_path, spans):
 
 
 def test_faults_are_one_group(tmp_path):
-    write_run(tmp_path, "whole/faults/miller_cap_slip/spec/settle/tt", 40, rows=[10])
+    write_run(tmp_path, "whole/faults/miller_cap_slip", 45, deck=False)
+    write_run(tmp_path, "whole/faults/miller_cap_slip/run/spec/settle/tt", 40, rows=[10])
     write_run(tmp_path, "whole/faults/startup_leg_open/spec/startup/tt", 20, rows=[5], fallbacks=1)
     write_run(tmp_path, "whole/spec/settle/tt", 30, rows=[10])
     figures, _ = table(tmp_path)
     assert figures[("whole", "faults")]["Runs"] == 2
+    assert figures[("whole", "faults")]["Minutes"] == "1.0"
     assert figures[("whole", "faults")]["Gmin fallbacks"] == 1
     assert figures[("whole", "settle")]["Runs"] == 1
 
