@@ -385,3 +385,74 @@ are not built yet.
        (ff_hot) against 1 uA, 45 pA at tt. out while VDD rises with
        VDD_LV at 0 V reads up to 674 mV, which comes with the logic-
        supply detector.
+
+6. Fifth review: sign-off cost
+==============================
+
+One clean-clone ``.ci/run`` of revision 9d28736 (44.1 minutes on 8 cores,
+242 single-thread minutes of simulation) was read run by run, and the two
+failing or costly cases were rerun alone. The results below are from the
+runs that Gilrung design notes, sections 4.10 to 4.12 and 7, name, and from
+the clean-clone ``.ci/run`` of revision CI_REV unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - C1
+     - The dc bench took 134 of 242 single-thread minutes. At ss_cold and
+       -40 C 128 of its 256 steps fell back to gmin stepping, and the
+       mismatch samples averaged 29 to 107 fallbacks a run.
+     - serious
+     - Cause found in two parts, both in the solver: the Newton iterates of
+       a latch flip threw the buffer's loop out of its linear range, and
+       at -40 C the rising latch flips themselves failed. The bench now
+       flips each latch with VREF at 0 V, raises VREF in doubling steps,
+       solves the read point twice, and below 0 C flips at 27 C (Gilrung
+       design notes, section 4.10).
+     - CI_C1
+   * - C2
+     - Every ss_cold transient took about four times its tt time, in
+       Sparse 1.3's factoring.
+     - moderate
+     - KLU for settle, switching, function, current, psrr and lshift, whose
+       printed figures stayed the same at every corner; Sparse kept for
+       startup, supply_order and loop (Gilrung design notes, section 4.11).
+     - CI_C2
+   * - C3
+     - The pad row started after the dc bench's runs, and the pad bench's
+       d_cosim devices lowered trtol to 1 for the whole circuit.
+     - moderate
+     - The locked limits list the pad row first; the pad deck sets xtrtol
+       to 7, with the same figures at every corner (Gilrung design notes,
+       section 4.12).
+     - CI_C3
+   * - C4
+     - The pad bench at ff, 2.7 V, VDD_LV 1.32 V, 125 C stopped with
+       "timestep too small" at 3.30216 us.
+     - serious
+     - With trtol at 7 the run passes that code step; the stop lay in the
+       step control under the tighter bound (Gilrung design notes,
+       section 4.12).
+     - ``signoff sim sweeps/gilrung_sweeps.toml pad --corner ff_hot_low`` on
+       2026-12-25: 0.13952 LSB against 0.25 LSB, in 447 s. CI_C4
+   * - C5
+     - The plan budgeted 58 single-thread minutes for the whole sign-off;
+       the landed macro needed 242.
+     - moderate
+     - ``make cost`` prints runs, single-thread minutes, the longest run,
+       rows kept and gmin fallbacks of each bench from the run folders,
+       and ``make check`` prints it after every sign-off run.
+     - CI_C5
+   * - C6
+     - The rows on the dc bench's logic stand-in could not be held open by
+       pending keys with a colon.
+     - minor
+     - Accepted as it stands: dc_logic_form stays listed, and the model
+       bench sweeps the synthesised netlist at every corner.
+     - CI_C6

@@ -182,7 +182,8 @@ project's own and do not enter the verdict.
 | `make flow` | Runs the kit's stock OpenROAD flow and the kit's DRC on the sequencer into `build/flow` (`flow/run.sh`) |
 | `make curves` | Simulates the typical curves of the datasheet afresh and draws `doc/linearity.png`, `doc/step.png`, `doc/loop.png` and `doc/startup.png` (`doc/plot_curves.py`), outside CI |
 | `make sim` | Builds what the benches need and runs every whole-DAC bench at the typical corner without mismatch samples, `JOBS` at a time (default: the core count) |
-| `make check` | Continuous integration: the layout and its merged extraction, model, synthesis and flow, `signoff run` of `signoff/gilrung_ladder.toml` and `signoff/gilrung.toml`, the pending list and the pytest cases |
+| `make check` | Continuous integration: the layout and its merged extraction, model, synthesis and flow, `signoff run` of `signoff/gilrung_ladder.toml` and `signoff/gilrung.toml`, the pending list, the cost table and the pytest cases |
+| `make cost` | Prints, for each bench and for the planted faults, the runs, single-thread minutes, longest run, rows kept (accepted timepoints or sweep points) and fallbacks to gmin stepping, read from the run folders under `build/signoff` that the last sign-off run left (`gilrung/cost.py`); fails on a missing or unreadable log |
 | `make crossings` | Runs each block's benches at the crossings of the specification's ranges, outside CI, into `doc/crossings.rst` |
 | `make termination` | Sweeps the termination-leg correction on the ladder schematic, outside CI |
 | `make mismatch` | Runs 300 fixed-seed mismatch samples of the ladder bench at tt and summarises their DNL (`sweeps/mismatch.py`), outside CI |
