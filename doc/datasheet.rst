@@ -441,7 +441,10 @@ no assembled layout and no outline.
 
 Every figure in the table of section 5 comes from one ``.ci/run`` from a
 clean clone with an empty HOME on 2026-12-25 (revision 693e7fa, 76.9 minutes on 8 cores, SIGNOFF PASS
-for both configurations), at the revision named there. It built the
+for both configurations), at the revision named there. The ``.ci/run`` of
+revision bd7beeb on the same day (19.3 minutes on 8 cores, SIGNOFF PASS for
+both configurations), with the benches' new dc sweep, solver settings and pad
+step, printed the same worst figure for every row to the digits given. Each run built the
 ladder layout, the model, the sequencer's synthesis and its flow from source,
 then ran ``signoff run`` on both configurations. ``signoff/gilrung.toml``
 (kind models) holds every row of the specification and the own rows at the

@@ -630,3 +630,81 @@ iteration limit of 200, a 1e12 ohm node shunt and an abstol of 1e-10 did not
 help either. d_cosim cannot
 stand in for a DC sweep, because its outputs stay at their initial value
 through every point. The cause is not found, and the cost stays.
+
+7. Sign-off cost
+================
+
+The table below sets the clean-clone ``.ci/run`` of revision 9d28736, as
+Gilrung architecture, section 9.8, gives it (44.1 minutes on 8 cores, 242
+single-thread minutes), beside the clean-clone ``.ci/run`` of revision
+bd7beeb with an empty HOME on 2026-12-25 (19.3 minutes on 8 cores, SIGNOFF
+PASS for both configurations), whose figures are ``make cost`` as that run
+printed it. Minutes are single-thread minutes. The host of the machine took
+a large share of its CPU time in the second run too, so neither column is
+an idle machine's.
+
+======================================  ==========  ==============  ==========  ==============
+Bench                                   Runs        Minutes before  Runs after  Minutes after
+======================================  ==========  ==============  ==========  ==============
+dc                                      96          134             96          52.7
+pad                                     3           46              3           20.3
+model                                   3           12              3           10.1
+faults (both configurations)            4           11              14          6.2
+settle, switching, function             9           30              9           9.9
+the rest                                22          9               28          6.1
+all                                                 242             153         105.2
+======================================  ==========  ==============  ==========  ==============
+
+The longest runs were 3.3 minutes (dc, ss_cold sample) and 15.7 minutes
+(pad) before, and 66 s (dc, ss_cold sample 7) and 7.0 minutes (pad, ff_hot)
+after. The dc bench misses its budget of 40 minutes and 60 s a run
+(section 4.10). The rest before counts 22 runs, and after 28, which
+takes in the sequencer, the ladder configuration's runs and every short
+bench; the fault runs after count each run of a planted fault's copy. No
+row, corner, temperature, sample, code or clock edge was given up.
+
+The dc bench's printed figures before and after are set side by side
+below: before from ``signoff sim signoff/gilrung.toml dc -j 5`` at revision
+b9194f8, whose dc deck was the one of revision 9d28736, and after from the
+``.ci/run`` above. Every other printed figure of the six nominal runs
+moved by less than 0.5 uV; the largest change of any figure was the offset
+at code 48 at ff_hot, -40 C, by 0.42 uV.
+
+==============  ==============  =========  =========
+Run             Figure          Before     After
+==============  ==============  =========  =========
+tt, -40 C       dnl_lsb         0.045882   0.045882
+tt, -40 C       inl_lsb         0.082744   0.082744
+tt, -40 C       offset48_mv     -0.238761  -0.23876
+tt, -40 C       margin_input_v  0.224299   0.224299
+tt, 125 C       dnl_lsb         0.043473   0.043473
+tt, 125 C       inl_lsb         0.076700   0.076700
+tt, 125 C       offset48_mv     -0.443122  -0.443122
+tt, 125 C       margin_input_v  0.122379   0.122379
+ss_cold, -40 C  dnl_lsb         0.041232   0.041232
+ss_cold, -40 C  inl_lsb         0.081818   0.081818
+ss_cold, -40 C  offset48_mv     -0.100113  -0.100111
+ss_cold, -40 C  margin_input_v  0.21504    0.21504
+ss_cold, 125 C  dnl_lsb         0.039348   0.039348
+ss_cold, 125 C  inl_lsb         0.082030   0.082030
+ss_cold, 125 C  offset48_mv     -0.160543  -0.160543
+ss_cold, 125 C  margin_input_v  0.109749   0.109749
+ff_hot, -40 C   dnl_lsb         0.051250   0.051250
+ff_hot, -40 C   inl_lsb         0.090097   0.090115
+ff_hot, -40 C   offset48_mv     -0.396795  -0.396375
+ff_hot, -40 C   margin_input_v  0.234343   0.234343
+ff_hot, 125 C   dnl_lsb         0.048472   0.048472
+ff_hot, 125 C   inl_lsb         0.078810   0.078810
+ff_hot, 125 C   offset48_mv     -0.75835   -0.75835
+ff_hot, 125 C   margin_input_v  0.13598    0.13598
+==============  ==============  =========  =========
+
+Over the mismatch samples DNL and the offset at code 48 moved as below.
+
+=======  =======  =====================  =====================
+Corner   Samples  Largest DNL change     Largest offset change
+=======  =======  =====================  =====================
+tt       30       3.0e-06 LSB (0.01 uV)  0.02 uV
+ss_cold  30       0.0e+00 LSB (0.00 uV)  0.06 uV
+ff_hot   30       4.4e-05 LSB (0.21 uV)  0.01 uV
+=======  =======  =====================  =====================

@@ -15,8 +15,9 @@ second review of the plan followed the same way. Each finding below gives the
 failing case, its severity, the fix that was taken, and the test or run that
 covers it with its result now. Results are from the `signoff run` of
 signoff/gilrung.toml and signoff/gilrung_ladder.toml inside `.ci/run` on
-2026-12-25 at revision e23b3fb unless another run is named, and those of the fourth review from the
-``.ci/run`` of revision 693e7fa. In those runs every whole-DAC bench
+2026-12-25 at revision e23b3fb unless another run is named, those of the
+fourth review from the ``.ci/run`` of revision 693e7fa, and those of the
+fifth review from the ``.ci/run`` of revision bd7beeb. In those runs every whole-DAC bench
 simulates the extracted ladder with the other blocks as schematics, and the
 logic in the form that the README gives for its bench.
 
@@ -346,7 +347,9 @@ are not built yet.
        ladder bench and 5 uV on the dc bench at -40 C, in a tenth and a
        third of the time. The whole ``.ci/run`` took 76.9 minutes on 8
        cores with three other simulations sharing the machine, still
-       past 30 minutes (listed as ci_time, README section 3).
+       past 30 minutes (then listed as ci_time, README section 3). The
+       ``.ci/run`` of revision bd7beeb took 19.3 minutes (fifth review,
+       C1 to C5), and ci_time is no longer listed.
    * - L4
      - The model's offset, slew and GBW are not held against the
        transistors, so a wrong slew passes model_inl.
@@ -393,7 +396,7 @@ One clean-clone ``.ci/run`` of revision 9d28736 (44.1 minutes on 8 cores,
 242 single-thread minutes of simulation) was read run by run, and the two
 failing or costly cases were rerun alone. The results below are from the
 runs that Gilrung design notes, sections 4.10 to 4.12 and 7, name, and from
-the clean-clone ``.ci/run`` of revision CI_REV unless another run is named.
+the clean-clone ``.ci/run`` of revision bd7beeb (19.3 minutes on 8 cores, SIGNOFF PASS for both configurations) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -415,7 +418,14 @@ the clean-clone ``.ci/run`` of revision CI_REV unless another run is named.
        flips each latch with VREF at 0 V, raises VREF in doubling steps,
        solves the read point twice, and below 0 C flips at 27 C (Gilrung
        design notes, section 4.10).
-     - CI_C1
+     - Partly. In the ``.ci/run`` the dc bench's 96 runs took 52.7
+       single-thread minutes against 134, with 195 gmin fallbacks (one
+       first point a run, two cold starts in each of the 33 runs below 0 C,
+       and 33 in ff_hot sample 23, at 125 C) against about 6,000; the
+       longest run took 66 s. Every printed figure moved by at most 0.42 uV,
+       and DNL and offset of every sample by at most 0.21 uV (Gilrung design
+       notes, section 7). The budget of 40 minutes and 60 s a run is missed
+       and listed as dc_cost.
    * - C2
      - Every ss_cold transient took about four times its tt time, in
        Sparse 1.3's factoring.
@@ -423,7 +433,11 @@ the clean-clone ``.ci/run`` of revision CI_REV unless another run is named.
      - KLU for settle, switching, function, current, psrr and lshift, whose
        printed figures stayed the same at every corner; Sparse kept for
        startup, supply_order and loop (Gilrung design notes, section 4.11).
-     - CI_C2
+     - In the ``.ci/run`` settle, switching and function took 9.9
+       single-thread minutes for their nine runs against 30, the longest
+       82 s, and no run but the pad's took over 5 minutes (model, ss_cold,
+       252 s). The Miller fault's settle reads 2.04 us at ss_cold and fails
+       its row, in 140 s for all four faults.
    * - C3
      - The pad row started after the dc bench's runs, and the pad bench's
        d_cosim devices lowered trtol to 1 for the whole circuit.
@@ -431,7 +445,10 @@ the clean-clone ``.ci/run`` of revision CI_REV unless another run is named.
      - The locked limits list the pad row first; the pad deck sets xtrtol
        to 7, with the same figures at every corner (Gilrung design notes,
        section 4.12).
-     - CI_C3
+     - In the ``.ci/run`` the pad bench's three runs took 20.3
+       single-thread minutes against 46, the longest 418 s (ff_hot) against
+       15.7 minutes, and read 0.13376, 0.15872 and 0.11883 LSB, the figures
+       of the deck with trtol 1 at each corner.
    * - C4
      - The pad bench at ff, 2.7 V, VDD_LV 1.32 V, 125 C stopped with
        "timestep too small" at 3.30216 us.
@@ -440,7 +457,9 @@ the clean-clone ``.ci/run`` of revision CI_REV unless another run is named.
        step control under the tighter bound (Gilrung design notes,
        section 4.12).
      - ``signoff sim sweeps/gilrung_sweeps.toml pad --corner ff_hot_low`` on
-       2026-12-25: 0.13952 LSB against 0.25 LSB, in 447 s. CI_C4
+       2026-12-25: 0.13952 LSB against 0.25 LSB, in 447 s. ``make crossings`` on 2026-12-25: 49 runs, every row met at every
+       crossing, the pad at ff_hot_low 0.13952 LSB; the crossing is no longer
+       listed.
    * - C5
      - The plan budgeted 58 single-thread minutes for the whole sign-off;
        the landed macro needed 242.
@@ -448,11 +467,14 @@ the clean-clone ``.ci/run`` of revision CI_REV unless another run is named.
      - ``make cost`` prints runs, single-thread minutes, the longest run,
        rows kept and gmin fallbacks of each bench from the run folders,
        and ``make check`` prints it after every sign-off run.
-     - CI_C5
+     - ``make cost`` in the ``.ci/run``: 153 runs, 105.2 single-thread
+       minutes against 242, the longest 418 s (pad, ff_hot); 19.3 minutes of
+       wall time on 8 cores against CI's aim of 30.
    * - C6
      - The rows on the dc bench's logic stand-in could not be held open by
        pending keys with a colon.
      - minor
      - Accepted as it stands: dc_logic_form stays listed, and the model
        bench sweeps the synthesised netlist at every corner.
-     - CI_C6
+     - In the ``.ci/run`` dnl_logic read 0.048 LSB worst (ff_hot) and
+       inl_logic 0.082 LSB (tt); dc_logic_form stays listed.

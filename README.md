@@ -66,7 +66,10 @@ in the form that section 5 gives for its bench. signoff prints such rows as
 loop and startup rows simulate only schematic blocks. All figures were made
 by one `.ci/run` from a clean clone with an empty HOME on 2026-12-25 at
 revision 693e7fa, which ended with SIGNOFF PASS for both configurations. The
-typical column is from the same run.
+typical column is from the same run. The `.ci/run` of revision bd7beeb
+(section 3), with the benches' new solver settings, dc sweep and pad step,
+printed the same worst figure for every row, to the digits given here; each
+row's worst was compared with its table.
 
 | Row | Limit | Typical | Worst | Where | Circuit | Status |
 |---|---|---|---|---|---|---|
@@ -227,41 +230,49 @@ other line pass unchanged. Both configurations name the result as the
 ladder's `extracted` netlist, which signoff still matches against the
 schematic.
 
-The time of each bench in the `.ci/run` above, taken from the first and
-last file of each run folder, is given below. Runs share the 8 cores, so
-these are wall minutes of single-threaded runs, about their CPU time. Three
-simulations of `make crossings` shared the machine for the first hour of
-that run, so every figure here is somewhat longer than on an idle machine.
+### Run time
 
-| Bench | Runs | Minutes |
-|---|---|---|
-| dc | 96 | 347.6 |
-| pad (255 test_clk edges, d_cosim) | 3 | 60.0 |
-| model (block runs, model, macro with the synthesised logic) | 3 | 16.9 |
-| settle | 3 | 13.1 |
-| function | 3 | 10.9 |
-| switching | 3 | 10.2 |
-| sequencer | 1 | 3.7 |
-| supply_order | 3 | 3.2 |
-| psrr, current, lshift, startup, loop | 16 | 2.3 |
-| flow (reads the reports of `make flow`) | 1 | 0.0 |
-| Total of the benches | | 467.9 |
+`.ci/run` from a clean clone of revision bd7beeb with an empty HOME, on this
+8-core machine on 2026-12-25, ended with SIGNOFF PASS for both
+configurations and all 284 pytest cases passed, in 19.3 minutes of wall
+time, with 105.2 single-thread minutes of simulation by `make cost`. CI's
+aim is 30 minutes on 8 cores and 120 single-thread minutes, so that 2 cores
+also end within CI's 120 minutes. `make sim` from a fresh clone of
+revision d8e5752 with an empty HOME took 8.3 minutes at its default of 8
+jobs, with three simulations of `make crossings` sharing the machine, and
+met its 19 rows; the pad bench's one run set its time. The host of this
+machine took a large share of its CPU time during the day's runs (about
+half, as steal time in `vmstat`), so the same work may run faster elsewhere.
 
-| Step | Minutes |
-|---|---|
-| Installs, layout, extraction, model, synthesis, flow, `signoff/gilrung_ladder.toml` with its fault, pending list and pytest | 6.1 |
-| `signoff/gilrung.toml`, every row | 64.2 |
-| `signoff/gilrung.toml`, four planted faults | 6.6 |
-| Whole `.ci/run` | 76.9 |
+The table below is `make cost` as that `.ci/run` printed it, with the short
+benches added up. A run's minutes are the time from its command file to the
+last write of its log, and every run is one thread. Rows kept are ngspice's
+accepted timepoints or sweep points. Every transient's first operating
+point, and each cold start of the dc bench, counts as one gmin fallback.
 
-The whole `.ci/run` took 76.9 minutes on 8 cores, past the 30 minutes that
-the specification aims at (listed as ci_time), and inside CI's limit of 120
-minutes. signoff started the dc bench's 96 runs first and the pad bench's
-three runs of about 20 minutes each after them, whatever the order of the
-benches in the configuration, so those runs set the time. The dc runs took
-about twice the minutes of the run before. Part of that is the extra load,
-and the rest was not traced. On 2 cores the check would take well over CI's
-limit.
+| Configuration | Bench | Runs | Minutes | Longest (s) | Longest run | Rows kept | Gmin fallbacks |
+|---|---|---|---|---|---|---|---|
+| gilrung | pad | 3 | 20.3 | 418 | ff_hot, 125 C | 184232 | 2 |
+| gilrung | dc | 96 | 52.7 | 66 | ss_cold, sample 7 | 297282 | 195 |
+| gilrung | model | 3 | 10.1 | 252 | ss_cold | 14880 | 154 |
+| gilrung | settle | 3 | 4.0 | 82 | ff_hot | 16760 | 3 |
+| gilrung | function | 3 | 3.1 | 63 | ff_hot | 9567 | 3 |
+| gilrung | switching | 3 | 2.8 | 62 | ss_cold | 8821 | 3 |
+| gilrung | sequencer | 1 | 2.3 | 137 | tt | 107809 | 1 |
+| gilrung | supply_order | 3 | 2.0 | 66 | ss_cold | 5105 | 0 |
+| gilrung | psrr, current, lshift, startup, loop, flow | 17 | 1.0 | 19 | current, tt | 43931 | 17 |
+| gilrung | faults (four planted faults) | 13 | 5.9 | 139 | seq_turn_repeat, sequencer | 166209 | 11 |
+| gilrung_ladder | ladder, layout_rules | 7 | 0.8 | 35 | layout_rules | 12246 | 0 |
+| gilrung_ladder | faults (one planted fault) | 1 | 0.3 | 16 | link_track_narrow | none | 0 |
+| all | | 153 | 105.2 | 418 | pad, ff_hot, 125 C | 866842 | 389 |
+
+Against the clean-clone `.ci/run` of revision 9d28736 (44.1 minutes, 242
+single-thread minutes, Gilrung architecture, section 9.8), the dc bench went
+from 134 to 52.7 minutes, the pad bench's longest run from 15.7 to 7.0
+minutes, and the ss_cold transients to about their tt time (Gilrung design
+notes, sections 4.10 to 4.12 and 7). The plan's budget of 40 minutes for
+the dc bench and 60 s for each of its runs is not met (52.7 minutes, and
+66 s for the longest run); it stays listed as dc_cost in `signoff/pending`.
 
 ## 4 Status
 
@@ -273,14 +284,15 @@ Icarus, and its flow routes with no violation and closes setup and hold at
 both corners. Each block's shortest benches were also run outside CI at the
 crossings of the specification's ranges on 2026-12-25, on the merged
 extracted ladder with the other blocks as schematics (Gilrung crossings,
-section 2). Every figure met its row there, but the pad run at ff, 2.7 V,
-125 C stopped on a timestep too small at 3.30 us and gave no figure. Each
-leg's two switches are driven through three gate lines so that they never
-conduct together (the switching bench reads at most 0.61 uA through both),
-VREF moves by at most 24.4 mV on a code step, and VREF may come up before
-VDD. Three items stand open in `signoff/pending`: the CI time (section 3),
-the dc bench's stdcell stand-in for the sequencer (section 5), and the
-failed pad crossing.
+section 2), and again on the same day with the new dc sweep, solver
+settings and pad step, where every row was met at every crossing, the pad at ff, 2.7 V, 1.32 V,
+125 C included (0.13952 LSB). Each leg's two switches are driven through
+three gate lines so that they never conduct together (the switching bench
+reads at most 0.61 uA through both), VREF moves by at most 24.4 mV on a code
+step, and VREF may come up before VDD. Two items stand open in
+`signoff/pending`: the dc bench's stdcell stand-in for the sequencer
+(section 5), and the dc bench's run time, which misses the plan's budget
+(section 3). The CI time is within its aim.
 
 The datasheet is `doc/datasheet.rst`. The review findings and their coverage
 are in `doc/design_review.rst`, the design failures met so far in
