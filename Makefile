@@ -125,7 +125,7 @@ check: extract model seq flow
 	@status=0; signoff run $(LADDER) || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; \
-	echo "== make cost"; $(PYTHON) -m gilrung.cost build/signoff || status=1; \
+	echo "== make cost"; $(MAKE) --no-print-directory cost || status=1; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
 

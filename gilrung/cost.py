@@ -93,11 +93,11 @@ def collect(root):
     groups = {}
     for config in sorted(path for path in root.iterdir() if path.is_dir()):
         starts = sorted(list(config.rglob("run.log.cmd")) + list(config.rglob("command.log.cmd")))
-        folders = {start.parent for start in starts}
+        # A planted fault's own run.log spans the sign-off run of its copy,
+        # whose runs have folders of their own below it.
+        wrappers = {parent for start in starts for parent in start.parent.parents}
         for start in starts:
-            # A planted fault's own run.log spans the sign-off run of its
-            # copy, whose runs have folders of their own below it.
-            if any(folder != start.parent and start.parent in folder.parents for folder in folders):
+            if start.parent in wrappers:
                 continue
             relative = start.parent.relative_to(config)
             span, rows, fallbacks = read_run(start)
