@@ -641,7 +641,11 @@ bd7beeb with an empty HOME on 2026-12-25 (19.3 minutes on 8 cores, SIGNOFF
 PASS for both configurations), whose figures are ``make cost`` as that run
 printed it. Minutes are single-thread minutes. The host of the machine took
 a large share of its CPU time in the second run too, so neither column is
-an idle machine's.
+an idle machine's. A further clean-clone ``.ci/run``, of revision 36670d1
+(which changed only ``make cost`` and how ``make check`` calls it), kept the
+same 866,842 rows with the same 389 fallbacks in 145.2 single-thread minutes
+and 25.1 minutes of wall time (dc 73.3, pad 28.4, model 14.0), so these
+minutes vary by 40 % from run to run with the host's load.
 
 ======================================  ==========  ==============  ==========  ==============
 Bench                                   Runs        Minutes before  Runs after  Minutes after

@@ -347,9 +347,9 @@ are not built yet.
        ladder bench and 5 uV on the dc bench at -40 C, in a tenth and a
        third of the time. The whole ``.ci/run`` took 76.9 minutes on 8
        cores with three other simulations sharing the machine, still
-       past 30 minutes (then listed as ci_time, README section 3). The
+       past 30 minutes (listed as ci_time, README section 3). The
        ``.ci/run`` of revision bd7beeb took 19.3 minutes (fifth review,
-       C1 to C5), and ci_time is no longer listed.
+       C1 to C5); ci_time stays listed for the single-thread aim.
    * - L4
      - The model's offset, slew and GBW are not held against the
        transistors, so a wrong slew passes model_inl.
@@ -469,7 +469,10 @@ the clean-clone ``.ci/run`` of revision bd7beeb (19.3 minutes on 8 cores, SIGNOF
        and ``make check`` prints it after every sign-off run.
      - ``make cost`` in the ``.ci/run``: 153 runs, 105.2 single-thread
        minutes against 242, the longest 418 s (pad, ff_hot); 19.3 minutes of
-       wall time on 8 cores against CI's aim of 30.
+       wall time on 8 cores against CI's aim of 30. A second clean-clone
+       ``.ci/run``, of revision 36670d1, took 25.1 minutes and 145.2
+       single-thread minutes for the same rows kept and fallbacks, so the
+       120-minute aim is listed as ci_time.
    * - C6
      - The rows on the dc bench's logic stand-in could not be held open by
        pending keys with a colon.

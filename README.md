@@ -243,6 +243,14 @@ jobs, with three simulations of `make crossings` sharing the machine, and
 met its 19 rows; the pad bench's one run set its time. The host of this
 machine took a large share of its CPU time during the day's runs (about
 half, as steal time in `vmstat`), so the same work may run faster elsewhere.
+A second `.ci/run` from a clean clone of revision 36670d1 (a change to
+`make cost` and to how `make check` calls it) with an empty HOME on the same
+day also ended with SIGNOFF PASS for both configurations and 284 passed
+tests, but took 25.1 minutes and 145.2 single-thread minutes for the same
+866,842 rows kept and 389 fallbacks (dc 73.3, pad 28.4, model 14.0
+minutes; the longest dc run 88 s, the longest pad run 602 s). The single-
+thread aim of 120 minutes is therefore met in one run and missed in the
+other, and stays listed as ci_time.
 
 The table below is `make cost` as that `.ci/run` printed it, with the short
 benches added up. A run's minutes are the time from its command file to the
@@ -289,10 +297,11 @@ settings and pad step, where every row was met at every crossing, the pad at ff,
 125 C included (0.13952 LSB). Each leg's two switches are driven through
 three gate lines so that they never conduct together (the switching bench
 reads at most 0.61 uA through both), VREF moves by at most 24.4 mV on a code
-step, and VREF may come up before VDD. Two items stand open in
+step, and VREF may come up before VDD. Three items stand open in
 `signoff/pending`: the dc bench's stdcell stand-in for the sequencer
-(section 5), and the dc bench's run time, which misses the plan's budget
-(section 3). The CI time is within its aim.
+(section 5), the dc bench's run time, which misses the plan's budget, and
+CI's single-thread time, met in one clean-clone run and missed in another
+(section 3).
 
 The datasheet is `doc/datasheet.rst`. The review findings and their coverage
 are in `doc/design_review.rst`, the design failures met so far in
