@@ -1,24 +1,29 @@
 // ----------------------------------------------------------------------------
-// gilrung_seq.sv    Code mux and test-mode sequencer
+// gilrung_seq.sv    Code mux, test-mode sequencer and mode enables
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module gilrung_seq (
     input  logic [7:0] code,
     input  logic       test_en,
+    input  logic       test_sel,
+    input  logic       pd,
     input  logic       test_clk,
     input  logic       rst_n,
     output logic [7:0] q,
-    output logic       done
+    output logic       done,
+    output logic       out_en,
+    output logic       tap_en,
+    output logic       awake
 );
 
     logic [7:0] count;
     logic       falling;
     logic       clear_n;
 
-    // test_en low clears the sequence as rst_n does, so that raising it again
-    // always starts from code 0.
-    assign clear_n = rst_n & test_en;
+    // test_en low and pd high clear the sequence as rst_n does, so that
+    // leaving either always starts from code 0.
+    assign clear_n = rst_n & test_en & ~pd;
 
     // ------------------------------------------------------------------------
     // Sequence
@@ -44,6 +49,15 @@ module gilrung_seq (
     // ------------------------------------------------------------------------
     // Code mux
     // ------------------------------------------------------------------------
-    assign q = test_en ? count : code;
+    assign q = pd ? 8'd0 : (test_en ? count : code);
+
+    // ------------------------------------------------------------------------
+    // Mode enables
+    // ------------------------------------------------------------------------
+    // awake drives the power-down level shifter, whose reset side is asleep,
+    // so that shifter takes the inverse of pd.
+    assign out_en = test_en & ~test_sel & ~pd;
+    assign tap_en = test_en &  test_sel & ~pd;
+    assign awake  = ~pd;
 
 endmodule
