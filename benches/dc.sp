@@ -53,16 +53,18 @@ bbit2  s2 0 v = {vdd_lv} * gray(stepof(v(code)), 4)
 bbit1  s1 0 v = {vdd_lv} * gray(stepof(v(code)), 2)
 bbit0  s0 0 v = {vdd_lv} * gray(stepof(v(code)), 1)
 vten   st 0 0
+vsel   ssel 0 0
+vpd    spd  0 0
 vclk   sclk 0 0
 vrst   srst 0 {vdd_lv}
 
-xdrivers s7 s6 s5 s4 s3 s2 s1 s0 st sclk srst
-+ c7 c6 c5 c4 c3 c2 c1 c0 ten clk rstn vdd_lv 0 gilrung_drivers
+xdrivers s7 s6 s5 s4 s3 s2 s1 s0 st ssel spd sclk srst
++ c7 c6 c5 c4 c3 c2 c1 c0 ten tsel tpd clk rstn vdd_lv 0 gilrung_drivers
 
 * ----------------------------------------------------------------------------
 * Macro and loads
 * ----------------------------------------------------------------------------
-xdut vdd vdd_lv 0 vref c7 c6 c5 c4 c3 c2 c1 c0 ten clk rstn done out pad gilrung
+xdut vdd vdd_lv 0 vref c7 c6 c5 c4 c3 c2 c1 c0 ten tsel tpd clk rstn done out pad gilrung
 cload out 0 10p
 rtest pad 0 10meg
 ctest pad 0 20p

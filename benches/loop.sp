@@ -22,15 +22,15 @@ vinject     inject    0  dc 0 ac 1
 * ----------------------------------------------------------------------------
 
 xsource_low   lev_low   inp_low   0  rppd w=3u l=180u b=0
-xbias_low     vbp_low   vdd  0  gilrung_bias
-xbuffer_low   inp_low   inn_low   out_low   vbp_low   vdd  0  gilrung_buffer
+xbias_low     vbp_low   0  vdd  vdd  0  gilrung_bias
+xbuffer_low   inp_low   inn_low   out_low   vbp_low   0  vdd  0  gilrung_buffer
 cload_low     out_low   0  10p
 lbreak_low    out_low   inn_low   1g
 cbreak_low    inject    inn_low   1
 
 xsource_high  lev_high  inp_high  0  rppd w=3u l=180u b=0
-xbias_high    vbp_high  vdd  0  gilrung_bias
-xbuffer_high  inp_high  inn_high  out_high  vbp_high  vdd  0  gilrung_buffer
+xbias_high    vbp_high  0  vdd  vdd  0  gilrung_bias
+xbuffer_high  inp_high  inn_high  out_high  vbp_high  0  vdd  0  gilrung_buffer
 cload_high    out_high  0  10p
 lbreak_high   out_high  inn_high  1g
 cbreak_high   inject    inn_high  1
@@ -38,13 +38,13 @@ cbreak_high   inject    inn_high  1
 * ----------------------------------------------------------------------------
 * Test mode, code 48 and code 255
 * ----------------------------------------------------------------------------
-* The test path is enabled from the rails. The pad carries the tester's
-* 10 Mohm and 20 pF.
+* The output channel is enabled and the tap channel held off from the rails.
+* The pad carries the tester's 10 Mohm and 20 pF.
 
 xsource_tlow  lev_low   inp_tlow  0  rppd w=3u l=180u b=0
-xbias_tlow    vbp_tlow  vdd  0  gilrung_bias
-xbuffer_tlow  inp_tlow  inn_tlow  out_tlow  vbp_tlow  vdd  0  gilrung_buffer
-xmux_tlow     out_tlow  pad_tlow  vdd  0  vdd  0  gilrung_testmux
+xbias_tlow    vbp_tlow  0  vdd  vdd  0  gilrung_bias
+xbuffer_tlow  inp_tlow  inn_tlow  out_tlow  vbp_tlow  0  vdd  0  gilrung_buffer
+xmux_tlow     out_tlow  inp_tlow  pad_tlow  vdd  0  0  vdd  0  gilrung_testmux
 cload_tlow    out_tlow  0  10p
 rtester_tlow  pad_tlow  0  10meg
 ctester_tlow  pad_tlow  0  20p
@@ -52,9 +52,9 @@ lbreak_tlow   out_tlow  inn_tlow  1g
 cbreak_tlow   inject    inn_tlow  1
 
 xsource_thigh lev_high  inp_thigh 0  rppd w=3u l=180u b=0
-xbias_thigh   vbp_thigh vdd  0  gilrung_bias
-xbuffer_thigh inp_thigh inn_thigh out_thigh vbp_thigh vdd  0  gilrung_buffer
-xmux_thigh    out_thigh pad_thigh vdd  0  vdd  0  gilrung_testmux
+xbias_thigh   vbp_thigh 0  vdd  vdd  0  gilrung_bias
+xbuffer_thigh inp_thigh inn_thigh out_thigh vbp_thigh 0  vdd  0  gilrung_buffer
+xmux_thigh    out_thigh inp_thigh pad_thigh vdd  0  0  vdd  0  gilrung_testmux
 cload_thigh   out_thigh 0  10p
 rtester_thigh pad_thigh 0  10meg
 ctester_thigh pad_thigh 0  20p

@@ -23,8 +23,8 @@ vstep        lev_step  0  pwl(0 0.225 1u 0.225 1.001u 1.1953125)
 * ----------------------------------------------------------------------------
 
 xsource_step  lev_step  inp_step  0  rppd w=3u l=180u b=0
-xbias_step    vbp_step  vdd  0  gilrung_bias
-xbuffer_step  inp_step  out_step  out_step  vbp_step  vdd  0  gilrung_buffer
+xbias_step    vbp_step  0  vdd  vdd  0  gilrung_bias
+xbuffer_step  inp_step  out_step  out_step  vbp_step  0  vdd  0  gilrung_buffer
 cload_step    out_step  0  10p
 
 * ----------------------------------------------------------------------------
@@ -34,15 +34,15 @@ cload_step    out_step  0  10p
 * for AC, and the test signal enters inn through 1 F.
 
 xsource_low   lev_low   inp_low   0  rppd w=3u l=180u b=0
-xbias_low     vbp_low   vdd  0  gilrung_bias
-xbuffer_low   inp_low   inn_low   out_low   vbp_low   vdd  0  gilrung_buffer
+xbias_low     vbp_low   0  vdd  vdd  0  gilrung_bias
+xbuffer_low   inp_low   inn_low   out_low   vbp_low   0  vdd  0  gilrung_buffer
 cload_low     out_low   0  10p
 lbreak_low    out_low   inn_low   1g
 cbreak_low    inject    inn_low   1
 
 xsource_high  lev_high  inp_high  0  rppd w=3u l=180u b=0
-xbias_high    vbp_high  vdd  0  gilrung_bias
-xbuffer_high  inp_high  inn_high  out_high  vbp_high  vdd  0  gilrung_buffer
+xbias_high    vbp_high  0  vdd  vdd  0  gilrung_bias
+xbuffer_high  inp_high  inn_high  out_high  vbp_high  0  vdd  0  gilrung_buffer
 cload_high    out_high  0  10p
 lbreak_high   out_high  inn_high  1g
 cbreak_high   inject    inn_high  1

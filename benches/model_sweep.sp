@@ -30,11 +30,13 @@ bbit2  s2 0 v = {vdd_lv} * gray(v(code), 4)
 bbit1  s1 0 v = {vdd_lv} * gray(v(code), 2)
 bbit0  s0 0 v = {vdd_lv} * gray(v(code), 1)
 vten   st 0 0
+vsel   ssel 0 0
+vpd    spd  0 0
 vclk   sclk 0 0
 vrst   srst 0 {vdd_lv}
 
-xdrivers s7 s6 s5 s4 s3 s2 s1 s0 st sclk srst
-+ c7 c6 c5 c4 c3 c2 c1 c0 ten clk rstn vdd_lv 0 gilrung_drivers
+xdrivers s7 s6 s5 s4 s3 s2 s1 s0 st ssel spd sclk srst
++ c7 c6 c5 c4 c3 c2 c1 c0 ten tsel tpd clk rstn vdd_lv 0 gilrung_drivers
 
 * ----------------------------------------------------------------------------
 * Model and load
@@ -57,8 +59,8 @@ vstep2  t2 0 pwl(0 0 2u 0 2.0002u {vdd_lv})
 vstep1  t1 0 pwl(0 0 2u 0 2.0002u {vdd_lv})
 vstep0  t0 0 pwl(0 0 2u 0 2.0002u {vdd_lv})
 
-xstep_drivers t7 t6 t5 t4 t3 t2 t1 t0 st sclk srst
-+ d7 d6 d5 d4 d3 d2 d1 d0 dten dclk drstn vdd_lv 0 gilrung_drivers
+xstep_drivers t7 t6 t5 t4 t3 t2 t1 t0 st ssel spd sclk srst
++ d7 d6 d5 d4 d3 d2 d1 d0 dten dtsel dtpd dclk drstn vdd_lv 0 gilrung_drivers
 
 nstep  d7 d6 d5 d4 d3 d2 d1 d0 vdd_lv 0 step gilrung_fit
 cstep  step  0  10p

@@ -31,15 +31,17 @@ vbit2  s2   0 0
 vbit1  s1   0 0
 vbit0  s0   0 0
 vten   st   0 {vdd_lv}
+vsel   ssel 0 0
+vpd    spd  0 0
 vrst   srst 0 pwl(0 {vdd_lv} 100n {vdd_lv} 100.2n 0 300n 0 300.2n {vdd_lv})
 vclk   sclk 0 pulse(0 {vdd_lv} 1u 200p 200p 49.8n 100n 255)
-xdrivers s7 s6 s5 s4 s3 s2 s1 s0 st sclk srst
-+ c7 c6 c5 c4 c3 c2 c1 c0 ten clk rstn vdd_lv 0 gilrung_drivers
+xdrivers s7 s6 s5 s4 s3 s2 s1 s0 st ssel spd sclk srst
++ c7 c6 c5 c4 c3 c2 c1 c0 ten tsel tpd clk rstn vdd_lv 0 gilrung_drivers
 
 * ----------------------------------------------------------------------------
 * Macro and loads
 * ----------------------------------------------------------------------------
-xdut vdd vdd_lv 0 vref c7 c6 c5 c4 c3 c2 c1 c0 ten clk rstn done out pad gilrung
+xdut vdd vdd_lv 0 vref c7 c6 c5 c4 c3 c2 c1 c0 ten tsel tpd clk rstn done out pad gilrung
 cload out 0 10p
 rtest pad 0 10meg
 ctest pad 0 20p

@@ -23,9 +23,9 @@ vlevel    level    0  0.6
 * Reference, buffer and load
 * ----------------------------------------------------------------------------
 
-xbias     vbp  vdd_bias  0  gilrung_bias
+xbias     vbp  0  vdd  vdd_bias  0  gilrung_bias
 xsource   level  inp  0  rppd w=3u l=180u b=0
-xbuffer   inp  out  out  vbp  vdd  0  gilrung_buffer
+xbuffer   inp  out  out  vbp  0  vdd  0  gilrung_buffer
 cload     out  0  10p
 
 * ----------------------------------------------------------------------------

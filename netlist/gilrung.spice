@@ -3,28 +3,38 @@
 * ----------------------------------------------------------------------------
 
 .subckt gilrung vdd vdd_lv vss vref code7 code6 code5 code4 code3 code2 code1 code0
-+ test_en test_clk rst_n done out pad
++ test_en test_sel pd test_clk rst_n done out pad
 
 * ----------------------------------------------------------------------------
-* Code mux and sequencer
+* Code mux, sequencer and mode enables
 * ----------------------------------------------------------------------------
 * gilrung_seq is not defined here. Each bench includes either its synthesised
-* stdcell netlist or its d_cosim wrapper.
-xseq code7 code6 code5 code4 code3 code2 code1 code0 test_en test_clk rst_n
-+ seq7 seq6 seq5 seq4 seq3 seq2 seq1 seq0 done vdd_lv vss gilrung_seq
+* stdcell netlist, its d_cosim wrapper or the stdcell stand-in of its
+* normal-mode path.
+xseq code7 code6 code5 code4 code3 code2 code1 code0 test_en test_sel pd test_clk rst_n
++ seq7 seq6 seq5 seq4 seq3 seq2 seq1 seq0 done out_en tap_en awake vdd_lv vss gilrung_seq
 
 * ----------------------------------------------------------------------------
 * Level shifters
 * ----------------------------------------------------------------------------
-xshift7 seq7    u7 ub7 d7 vdd vdd_lv vss gilrung_lshift
-xshift6 seq6    u6 ub6 d6 vdd vdd_lv vss gilrung_lshift
-xshift5 seq5    u5 ub5 d5 vdd vdd_lv vss gilrung_lshift
-xshift4 seq4    u4 ub4 d4 vdd vdd_lv vss gilrung_lshift
-xshift3 seq3    u3 ub3 d3 vdd vdd_lv vss gilrung_lshift
-xshift2 seq2    u2 ub2 d2 vdd vdd_lv vss gilrung_lshift
-xshift1 seq1    u1 ub1 d1 vdd vdd_lv vss gilrung_lshift
-xshift0 seq0    u0 ub0 d0 vdd vdd_lv vss gilrung_lshift
-xshiftt test_en ut ubt dt vdd vdd_lv vss gilrung_lshift
+* lv_low resets every latch to its off side. The power-down shifter takes
+* awake, so its off side is asleep, read on its down line.
+xshift7 seq7    lv_low u7 ub7 d7     vdd vdd_lv vss gilrung_lshift
+xshift6 seq6    lv_low u6 ub6 d6     vdd vdd_lv vss gilrung_lshift
+xshift5 seq5    lv_low u5 ub5 d5     vdd vdd_lv vss gilrung_lshift
+xshift4 seq4    lv_low u4 ub4 d4     vdd vdd_lv vss gilrung_lshift
+xshift3 seq3    lv_low u3 ub3 d3     vdd vdd_lv vss gilrung_lshift
+xshift2 seq2    lv_low u2 ub2 d2     vdd vdd_lv vss gilrung_lshift
+xshift1 seq1    lv_low u1 ub1 d1     vdd vdd_lv vss gilrung_lshift
+xshift0 seq0    lv_low u0 ub0 d0     vdd vdd_lv vss gilrung_lshift
+xshifto out_en  lv_low uo ubo dout   vdd vdd_lv vss gilrung_lshift
+xshiftt tap_en  lv_low ut ubt dtap   vdd vdd_lv vss gilrung_lshift
+xshiftp awake   lv_low ua uba asleep vdd vdd_lv vss gilrung_lshift
+
+* ----------------------------------------------------------------------------
+* Supply detector and sleep
+* ----------------------------------------------------------------------------
+xpower vdd_lv asleep lv_low sleep sleep_b vdd vss gilrung_power
 
 * ----------------------------------------------------------------------------
 * Ladder
@@ -35,12 +45,12 @@ xladder vref vdac u7 u6 u5 u4 u3 u2 u1 u0 ub7 ub6 ub5 ub4 ub3 ub2 ub1 ub0
 * ----------------------------------------------------------------------------
 * Reference and buffer
 * ----------------------------------------------------------------------------
-xbias   vbp vdd vss gilrung_bias
-xbuffer vdac out out vbp vdd vss gilrung_buffer
+xbias   vbp sleep sleep_b vdd vss gilrung_bias
+xbuffer vdac out out vbp sleep vdd vss gilrung_buffer
 
 * ----------------------------------------------------------------------------
-* Test path
+* Test paths
 * ----------------------------------------------------------------------------
-xmux out pad ut ubt vdd vss gilrung_testmux
+xmux out vdac pad uo ubo ut vdd vss gilrung_testmux
 
 .ends gilrung

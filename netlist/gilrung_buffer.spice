@@ -2,7 +2,7 @@
 * gilrung_buffer.spice    Two-stage Miller output buffer
 * ----------------------------------------------------------------------------
 
-.subckt gilrung_buffer inp inn out vbp vdd vss
+.subckt gilrung_buffer inp inn out vbp sleep vdd vss
 
 * ----------------------------------------------------------------------------
 * First stage
@@ -39,6 +39,14 @@ xsource      out  vbp    vdd  vdd  sg13_hv_pmos w=240u l=1u ng=40
 * 1.3 kohm typical, above 1/gm of xdriver, so the zero lies in the left half
 xnull        first  comp  vss  rppd w=2u l=10u b=0
 xmiller      comp   out   cap_cmim w=41u l=41u
+
+* ----------------------------------------------------------------------------
+* Sleep clamps
+* ----------------------------------------------------------------------------
+* With vbp at VDD the tail and xsource are off. first is pulled low so that
+* xdriver stays off, and out is held at VSS for the regulator.
+xclamp_first first  sleep  vss  vss  sg13_hv_nmos w=1u l=0.45u
+xclamp_out   out    sleep  vss  vss  sg13_hv_nmos w=4u l=0.45u
 
 * ----------------------------------------------------------------------------
 * Wire estimate

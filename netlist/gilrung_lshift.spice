@@ -2,7 +2,7 @@
 * gilrung_lshift.spice    VDD_LV to VDD latching level shifter
 * ----------------------------------------------------------------------------
 
-.subckt gilrung_lshift in u ub d vdd vdd_lv vss
+.subckt gilrung_lshift in reset u ub d vdd vdd_lv vss
 
 * ----------------------------------------------------------------------------
 * Complement input
@@ -22,6 +22,12 @@ xpullx    x     in    vss   vss   sg13_hv_nmos w=10u  l=0.45u ng=2  ; 2.6x the P
 xpully    y     inb   vss   vss   sg13_hv_nmos w=10u  l=0.45u ng=2  ; matched to xpullx
 xloadx    x     y     vdd   vdd   sg13_hv_pmos w=1u   l=1u    ng=1  ; long to lose the fight, 130 uA at sf, -40 C
 xloady    y     x     vdd   vdd   sg13_hv_pmos w=1u   l=1u    ng=1  ; matched to xloadx
+
+* Reset while VDD_LV is absent
+* reset follows VDD up while VDD_LV is missing and pulls y, which u follows,
+* so the latch comes up on its off side. It is wider and shorter than
+* xloady, which it must overcome, and it is off whenever VDD_LV is up.
+xreset    y     reset vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1
 
 * ----------------------------------------------------------------------------
 * Up switch lines
