@@ -712,3 +712,19 @@ tt       30       3.0e-06 LSB (0.01 uV)  0.02 uV
 ss_cold  30       0.0e+00 LSB (0.00 uV)  0.06 uV
 ff_hot   30       4.4e-05 LSB (0.21 uV)  0.01 uV
 =======  =======  =====================  =====================
+
+8. Supplies and power-down
+==========================
+
+8.1 Detector released below 0.5 V
+---------------------------------
+With a sense NMOS of 1 um by 1 um, which carries the detector's load current
+in weak inversion, lv_low fell at 0.45 V of VDD_LV at ff_hot, below the
+release window of 0.5 to 0.9 V. The sense NMOS is now 17 um long, and the
+release lies at 0.61 V at ff_hot and 0.81 V at ss_cold. Because the sense
+NMOS works near its threshold voltage, temperature moves the release more
+than process does, and the crossings at ff, 2.7 V, 125 C and at sf, 3.6 V,
+-40 C read 0.54 and 0.86 V. Those first figures came from a VDD_LV rise of
+2 ms, which read the release 31 to 48 mV high, because det holds about
+1.5 pF and the load supplies only tens of nA. The power bench therefore
+raises VDD_LV over 2 s, which agrees with a 20 s rise within 0.5 mV.
