@@ -13,7 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from gilrung.sequence import Sample, SequenceError, Step, check, count_unknown  # noqa: E402
+from gilrung.sequence import (Sample, SequenceError, Step, check, count_unknown,  # noqa: E402
+                             expected)
 
 RTL = ROOT / "rtl" / "gilrung_seq.sv"
 GATES = ROOT / "build" / "seq" / "gilrung_seq_gates.v"
@@ -25,15 +26,18 @@ CELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # ----------------------------------------------------------------------------
 # Timing
 # ----------------------------------------------------------------------------
-# Edges come at the tester's 10 MHz. Resets and mode changes may move the
-# output by the whole range, so they get 2 us, enough for the model's 2 V/us
-# slew and its pole.
+# Edges come at the tester's 10 MHz. A reset, and any other step that moves
+# the code by more than one (a mode change or pd), gets 2 us, enough for the
+# model's 2 V/us slew and its pole.
 PERIOD = 100e-9
 LONG_STEP = 2e-6
 START = 1e-6
 SAMPLE_BEFORE = 5e-9
 EDGE_TIME = 200e-12
 INPUT_CODE = 0x5A
+
+# Saved in the field order of Sample
+TRACE_NODES = ("out", "done", "out_en", "tap_en", "awake")
 
 
 class BenchError(Exception):
@@ -52,49 +56,71 @@ def run(command, log, cwd):
 # ----------------------------------------------------------------------------
 
 def schedule():
-    steps = [Step("reset", INPUT_CODE)]
-    steps += [Step("edge", INPUT_CODE)] * 515
-    steps += [Step("test_off", INPUT_CODE), Step("edge", INPUT_CODE), Step("test_on", INPUT_CODE)]
-    steps += [Step("edge", INPUT_CODE)] * 260
-    steps += [Step("reset", INPUT_CODE)]
-    steps += [Step("edge", INPUT_CODE)] * 3
-    return steps
+    def steps(kind, count=1):
+        return [Step(kind, INPUT_CODE)] * count
+
+    # whole sequence, test_sel raised on the way up
+    sequence = steps("reset") + steps("edge", 100) + steps("sel_high") + steps("edge", 415)
+
+    # pd after done, then a fresh start
+    sequence += steps("pd_on") + steps("edge") + steps("pd_off") + steps("edge", 3)
+
+    # normal mode, both test_sel states and pd
+    sequence += steps("sel_low") + steps("test_off") + steps("edge") + steps("sel_high")
+    sequence += steps("pd_on") + steps("pd_off")
+
+    # reset on the way down, then pd on the way up
+    sequence += steps("test_on") + steps("edge", 260) + steps("reset") + steps("edge", 3)
+    sequence += steps("pd_on") + steps("edge") + steps("pd_off") + steps("sel_low")
+    sequence += steps("edge", 3)
+    return sequence
 
 
 def timing(steps):
     """Start time and sample time of every step."""
     starts = []
     time = START
-    for step in steps:
+    previous = None
+    for step, row in zip(steps, expected(steps)):
         starts.append(time)
-        time += PERIOD if step.kind == "edge" else LONG_STEP
+        moves = step.kind == "reset" or abs(row.code - previous) > 1
+        time += LONG_STEP if moves else PERIOD
+        previous = row.code
     ends = starts[1:] + [time]
     return starts, [end - SAMPLE_BEFORE for end in ends], time
 
 
 def waveforms(steps, starts, vdd_lv):
-    """PWL points of test_clk, rst_n and test_en at the drivers' inputs."""
-    clock = [(0.0, 0.0)]
-    reset = [(0.0, vdd_lv)]
-    enable = [(0.0, vdd_lv)]
+    """PWL points of the tester's inputs at the drivers' inputs."""
     level = vdd_lv
+    points = {
+        "clk": [(0.0, 0.0)],
+        "rst": [(0.0, level)],
+        "en":  [(0.0, level)],
+        "sel": [(0.0, 0.0)],
+        "pd":  [(0.0, 0.0)],
+    }
+    levels = {
+        "test_off": ("en", 0.0), "test_on": ("en", level),
+        "sel_low": ("sel", 0.0), "sel_high": ("sel", level),
+        "pd_on": ("pd", level), "pd_off": ("pd", 0.0),
+    }
 
-    def toggle(points, time, low, high):
-        points.append((time, low))
-        points.append((time + EDGE_TIME, high))
+    def move(name, time, value):
+        points[name].append((time, points[name][-1][1]))
+        points[name].append((time + EDGE_TIME, value))
 
     for step, start in zip(steps, starts):
         if step.kind == "edge":
-            toggle(clock, start, 0.0, level)
-            toggle(clock, start + PERIOD / 2, level, 0.0)
+            move("clk", start, level)
+            move("clk", start + PERIOD / 2, 0.0)
         elif step.kind == "reset":
-            toggle(reset, start, level, 0.0)
-            toggle(reset, start + 200e-9, 0.0, level)
-        elif step.kind == "test_off":
-            toggle(enable, start, level, 0.0)
+            move("rst", start, 0.0)
+            move("rst", start + 200e-9, level)
         else:
-            toggle(enable, start, 0.0, level)
-    return clock, reset, enable
+            name, value = levels[step.kind]
+            move(name, start, value)
+    return points
 
 
 def pwl(name, node, points):
@@ -112,13 +138,14 @@ def pwl(name, node, points):
 
 def write_deck(path, steps, vdd_lv, header, kit_spice, stop):
     starts, _, _ = timing(steps)
-    clock, reset, enable = waveforms(steps, starts, vdd_lv)
+    points = waveforms(steps, starts, vdd_lv)
     bits = [(INPUT_CODE >> bit) & 1 for bit in range(7, -1, -1)]
     code_sources = "\n".join(
         f"vcode{7 - index} s{7 - index} 0 {vdd_lv * bit:.4f}" for index, bit in enumerate(bits))
+    tester_sources = "\n".join(pwl(f"v{name}", f"s{name}", values) for name, values in points.items())
     drivers = "\n".join(
         f"xdrive{name} c{name} s{name} vdd_lv 0 sg13g2_buf_1"
-        for name in ["7", "6", "5", "4", "3", "2", "1", "0", "en", "clk", "rst"])
+        for name in ["7", "6", "5", "4", "3", "2", "1", "0", "en", "sel", "pd", "clk", "rst"])
     deck = f"""Gilrung sequencer bench: RTL in d_cosim driving the Verilog-A model
 .include {header}
 .include {kit_spice}
@@ -128,21 +155,20 @@ vlv vdd_lv 0 {vdd_lv}
 
 * tester through stdcell drivers
 {code_sources}
-{pwl("vclk", "sclk", clock)}
-{pwl("vrst", "srst", reset)}
-{pwl("ven", "sen", enable)}
+{tester_sources}
 {drivers}
 
-xseq c7 c6 c5 c4 c3 c2 c1 c0 cen cclk crst q7 q6 q5 q4 q3 q2 q1 q0 done vdd_lv 0 gilrung_seq
+xseq c7 c6 c5 c4 c3 c2 c1 c0 cen csel cpd cclk crst
++ q7 q6 q5 q4 q3 q2 q1 q0 done out_en tap_en awake vdd_lv 0 gilrung_seq
 
 .model dac gilrung_model
 ndac q7 q6 q5 q4 q3 q2 q1 q0 vdd_lv 0 out dac
 cload out 0 10p
 
 .control
-save v(out) v(done)
+save {" ".join(f"v({node})" for node in TRACE_NODES)}
 tran 1n {stop:.6e} 0 5n
-wrdata trace.txt v(out) v(done)
+wrdata trace.txt {" ".join(f"v({node})" for node in TRACE_NODES)}
 .endc
 .end
 """
@@ -154,9 +180,10 @@ def read_trace(path):
         data = np.loadtxt(path)
     except (OSError, ValueError) as error:
         raise BenchError(f"{path}: {error}")
-    if data.ndim != 2 or data.shape[1] != 4 or len(data) < 2:
-        raise BenchError(f"{path}: expected four columns of time and value")
-    return data[:, 0], data[:, 1], data[:, 3]
+    columns = 2 * len(TRACE_NODES)
+    if data.ndim != 2 or data.shape[1] != columns or len(data) < 2:
+        raise BenchError(f"{path}: expected {columns} columns of time and value")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(len(TRACE_NODES))]
 
 
 def mixed_bench(work, vdd_lv, header, kit_spice):
@@ -176,10 +203,10 @@ def mixed_bench(work, vdd_lv, header, kit_spice):
     if errors:
         raise BenchError(f"ngspice: {errors[0]}")
 
-    time, output, done = read_trace(work / "trace.txt")
+    time, traces = read_trace(work / "trace.txt")
     if time[-1] < sample_times[-1]:
         raise BenchError(f"the transient stopped at {time[-1]:.3e} s")
-    samples = [Sample(float(np.interp(when, time, output)), float(np.interp(when, time, done)))
+    samples = [Sample(*(float(np.interp(when, time, trace)) for trace in traces))
                for when in sample_times]
     return check(steps, samples, vdd_lv)
 

@@ -2,6 +2,7 @@
 # test_sequence.py    Sequence checker and unknown-output count
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import math
 
 import pytest
@@ -25,18 +26,39 @@ def full_steps():
     return steps
 
 
-def trace(rows, offset_lsb=None):
+def mode_steps():
+    steps = [Step("reset", 0x5A)] + [Step("edge", 0x5A)] * 5
+    steps += [Step("sel_high", 0x5A), Step("edge", 0x5A)]
+    steps += [Step("pd_on", 0x5A), Step("edge", 0x5A), Step("pd_off", 0x5A), Step("edge", 0x5A)]
+    steps += [Step("test_off", 0x5A), Step("sel_low", 0x5A), Step("pd_on", 0x5A)]
+    steps += [Step("edge", 0x5A), Step("pd_off", 0x5A), Step("test_on", 0x5A)]
+    steps += [Step("edge", 0x5A)] * 2
+    return steps
+
+
+def trace(rows, offset_lsb=None, levels=None):
+    """Samples of an ideal DAC, with some outputs moved or logic levels replaced."""
     offset_lsb = offset_lsb or {}
-    return [Sample((code + offset_lsb.get(index, 0.0)) * LSB, done * VDD_LV)
-            for index, (code, done) in enumerate(rows)]
+    levels = levels or {}
+    samples = []
+    for index, row in enumerate(rows):
+        volts = {name: getattr(row, name) * VDD_LV for name in sequence.LOGIC_OUTPUTS}
+        volts.update(levels.get(index, {}))
+        samples.append(Sample((row.code + offset_lsb.get(index, 0.0)) * LSB,
+                              *(volts[name] for name in sequence.LOGIC_OUTPUTS)))
+    return samples
 
 
 def turn_repeated(edges):
     """A sequencer that reads 255 on two edges before it turns."""
     if edges <= 255:
-        return edges, 0
+        return sequence.Row(edges, 0, 1, 0, 1)
     code = max(511 - edges, 0)
-    return code, int(edges >= 511)
+    return sequence.Row(code, int(edges >= 511), 1, 0, 1)
+
+
+def codes(rows):
+    return [(row.code, row.done) for row in rows]
 
 
 # ----------------------------------------------------------------------------
@@ -52,7 +74,7 @@ def test_table_rows(edges, row):
 
 
 def test_mode_changes_restart_the_sequence():
-    rows = sequence.expected(full_steps())
+    rows = codes(sequence.expected(full_steps()))
     assert rows[516] == (0x5A, 0)
     assert rows[517] == (0x5A, 0)
     assert rows[518] == (0, 0)
@@ -60,15 +82,43 @@ def test_mode_changes_restart_the_sequence():
     assert rows[-4:] == [(0, 0), (1, 0), (2, 0), (3, 0)]
 
 
+def test_enables_follow_test_sel_and_pd():
+    Row = sequence.Row
+    rows = sequence.expected(mode_steps())
+    assert rows[5] == Row(5, 0, 1, 0, 1)
+    assert rows[6] == Row(5, 0, 0, 1, 1)
+    assert rows[7] == Row(6, 0, 0, 1, 1)
+    assert rows[8] == Row(0, 0, 0, 0, 0)
+    assert rows[9] == Row(0, 0, 0, 0, 0)
+    assert rows[10] == Row(0, 0, 0, 1, 1)
+    assert rows[11] == Row(1, 0, 0, 1, 1)
+    assert rows[12] == Row(0x5A, 0, 0, 0, 1)
+    assert rows[13] == Row(0x5A, 0, 0, 0, 1)
+    assert rows[14] == Row(0, 0, 0, 0, 0)
+    assert rows[15] == Row(0, 0, 0, 0, 0)
+    assert rows[16] == Row(0x5A, 0, 0, 0, 1)
+    assert rows[17] == Row(0, 0, 1, 0, 1)
+    assert rows[-1] == Row(2, 0, 1, 0, 1)
+
+
+def test_power_down_clears_done():
+    steps = [Step("reset")] + [Step("edge")] * 512 + [Step("pd_on"), Step("pd_off"), Step("edge")]
+    rows = sequence.expected(steps)
+    assert (rows[512].code, rows[512].done) == (0, 1)
+    assert rows[513] == sequence.Row(0, 0, 0, 0, 0)
+    assert rows[514] == sequence.Row(0, 0, 1, 0, 1)
+    assert rows[515] == sequence.Row(1, 0, 1, 0, 1)
+
+
 # ----------------------------------------------------------------------------
 # Trace check
 # ----------------------------------------------------------------------------
 
 def test_trace_that_follows_the_table_passes():
-    steps = full_steps()
-    result = sequence.check(steps, trace(sequence.expected(steps)), VDD_LV)
-    assert result.failures == []
-    assert result.worst_error_lsb == pytest.approx(0.0, abs=1e-9)
+    for steps in (full_steps(), mode_steps()):
+        result = sequence.check(steps, trace(sequence.expected(steps)), VDD_LV)
+        assert result.failures == []
+        assert result.worst_error_lsb == pytest.approx(0.0, abs=1e-9)
 
 
 def test_turn_repeating_255_fails():
@@ -83,10 +133,48 @@ def test_turn_repeating_255_fails():
 def test_done_one_edge_late_fails():
     steps = [Step("reset")] + [Step("edge")] * 515
     rows = sequence.expected(steps)
-    rows[510] = (0, 0)
+    rows[510] = sequence.Row(0, 0, 1, 0, 1)
     result = sequence.check(steps, trace(rows), VDD_LV)
     assert len(result.failures) == 1
     assert "step 510" in result.failures[0] and "done 0" in result.failures[0]
+
+
+def test_code_held_in_power_down_fails():
+    steps = mode_steps()
+    rows = sequence.expected(steps)
+    rows[8] = sequence.Row(6, 0, 0, 0, 0)
+    result = sequence.check(steps, trace(rows), VDD_LV)
+    assert len(result.failures) == 1
+    assert "step 8 (pd_on)" in result.failures[0] and "expected code 0" in result.failures[0]
+
+
+@pytest.mark.parametrize("index, name, volts, wanted", [
+    (6, "out_en", 1.2, 0),
+    (6, "tap_en", 0.0, 1),
+    (12, "tap_en", 1.2, 0),
+    (14, "awake", 1.2, 0),
+    (16, "awake", 0.0, 1),
+    (8, "done", 1.2, 0),
+])
+def test_one_wrong_logic_output_fails(index, name, volts, wanted):
+    steps = mode_steps()
+    result = sequence.check(steps, trace(sequence.expected(steps), levels={index: {name: volts}}),
+                            VDD_LV)
+    assert result.failures == [f"step {index} ({steps[index].kind}): {name} {1 - wanted}, "
+                               f"expected {wanted}"]
+
+
+# tap_en is low at step 5 and high at step 7, and the bands end at 0.24 and 0.96 V
+@pytest.mark.parametrize("index, volts, failures", [
+    (5, 0.23, 0), (5, 0.25, 1), (5, 0.6, 1), (7, 0.6, 1), (7, 0.95, 1), (7, 0.97, 0),
+])
+def test_logic_output_between_levels_fails(index, volts, failures):
+    steps = mode_steps()
+    rows = sequence.expected(steps)
+    result = sequence.check(steps, trace(rows, levels={index: {"tap_en": volts}}), VDD_LV)
+    assert len(result.failures) == failures
+    if failures:
+        assert "tap_en" in result.failures[0] and "between levels" in result.failures[0]
 
 
 def test_output_just_outside_half_lsb_fails():
@@ -113,18 +201,22 @@ def test_sample_count_must_match():
         sequence.check(steps, trace(rows)[:-1], VDD_LV)
 
 
-def test_sample_not_a_number_raises():
+@pytest.mark.parametrize("field", ["output_v", "done_v", "out_en_v", "tap_en_v", "awake_v"])
+def test_sample_not_a_number_raises(field):
     steps = [Step("reset")] + [Step("edge")] * 3
     samples = trace(sequence.expected(steps))
-    samples[2] = Sample(math.nan, 0.0)
+    samples[2] = dataclasses.replace(samples[2], **{field: math.nan})
     with pytest.raises(SequenceError):
         sequence.check(steps, samples, VDD_LV)
 
 
 @pytest.mark.parametrize("steps", [
     [Step("edge")],
+    [Step("pd_on")],
     [Step("reset"), Step("clock")],
+    [Step("reset"), Step("pd")],
     [Step("reset"), Step("test_off", 256)],
+    [Step("reset"), Step("pd_on", -1)],
     [],
 ])
 def test_bad_steps_raise(steps):
@@ -140,13 +232,22 @@ def log(lines, unknown):
     text = list(lines)
     text.append(f"samples = {len(lines)}")
     text.append(f"unknown_bits = {unknown}")
-    text.append("benches/seq_reset_tb.sv:85: $finish called at 290000 (1ps)")
+    text.append("benches/seq_reset_tb.sv:125: $finish called at 550000 (1ps)")
     return text
 
 
+def line(label="reset", test_en=1, test_sel=0, pd=0, q="00000000", done="0", out_en="1",
+         tap_en="0", awake="1"):
+    return (f"sample {label} test_en={test_en} test_sel={test_sel} pd={pd} q={q} done={done} "
+            f"out_en={out_en} tap_en={tap_en} awake={awake}")
+
+
 CLEAN = [
-    "sample reset test_en=1 q=00000000 done=0",
-    "sample reset test_en=0 q=10100101 done=0",
+    line(),
+    line(test_sel=1, out_en="0", tap_en="1"),
+    line(test_sel=1, pd=1, out_en="0", awake="0"),
+    line(test_en=0, pd=1, out_en="0", awake="0"),
+    line(test_en=0, q="10100101", out_en="0"),
 ]
 
 
@@ -155,24 +256,34 @@ def test_clean_log_counts_zero():
 
 
 def test_one_x_bit_counts_one():
-    lines = [CLEAN[0], "sample reset test_en=0 q=1010x101 done=0"]
+    lines = CLEAN + [line(test_en=0, q="1010x101", out_en="0")]
     assert sequence.count_unknown(log(lines, 1)) == 1
 
 
-def test_floating_done_counts_one():
-    lines = [CLEAN[0], "sample reset test_en=0 q=10100101 done=z"]
+@pytest.mark.parametrize("output", ["done", "out_en", "tap_en", "awake"])
+def test_floating_logic_output_counts_one(output):
+    lines = CLEAN + [line("edge", **{output: "z"})]
     assert sequence.count_unknown(log(lines, 1)) == 1
 
 
 def test_all_unknown_counts_every_bit():
-    lines = ["sample reset test_en=1 q=xxxxxxxx done=x",
-             "sample reset test_en=0 q=zzzzzzzz done=z"]
-    assert sequence.count_unknown(log(lines, 18)) == 18
+    lines = CLEAN + [line(q="xxxxxxxx", done="x", out_en="x", tap_en="x", awake="x"),
+                     line("edge", q="zzzzzzzz", done="z", out_en="z", tap_en="z", awake="z")]
+    assert sequence.count_unknown(log(lines, 24)) == 24
 
 
 def test_testbench_count_must_agree():
-    lines = [CLEAN[0], "sample reset test_en=0 q=1010x101 done=0"]
+    lines = CLEAN + [line(test_en=0, q="1010x101", out_en="0")]
     with pytest.raises(SequenceError):
+        sequence.count_unknown(log(lines, 0))
+
+
+@pytest.mark.parametrize("name", ["test_en", "test_sel", "pd"])
+def test_reset_in_one_state_only_raises(name):
+    # every reset line with this input high is sampled after release instead
+    lines = [raw.replace("sample reset", "sample released") if f"{name}=1" in raw else raw
+             for raw in CLEAN]
+    with pytest.raises(SequenceError, match=name):
         sequence.count_unknown(log(lines, 0))
 
 
@@ -180,8 +291,10 @@ def test_testbench_count_must_agree():
     [],
     CLEAN,
     log(CLEAN, 0)[:-2],
-    log(CLEAN[:1], 0),
-    log(CLEAN + ["sample reset test_en=1 q=0000000 done=0"], 0),
+    log(CLEAN + [line(q="0000000")], 0),
+    log(CLEAN + [line().replace(" awake=1", "")], 0),
+    log(CLEAN + [line().replace("test_sel=0 pd=0", "pd=0 test_sel=0")], 0),
+    log(CLEAN + ["sample reset test_en=1 q=00000000 done=0"], 0),
     log(CLEAN + ["ERROR: something went wrong"], 0),
 ])
 def test_missing_or_garbled_log_raises(lines):
