@@ -329,7 +329,7 @@ def logic_form(deck_text):
     if "benches/seq_cosim.spice" in includes:
         return "sequencer RTL in Icarus (d_cosim), stdcell output buffers"
     if "benches/seq_code_path.spice" in includes:
-        return "stdcell stand-in for the sequencer, one buffer per bit"
+        return "stdcell stand-in for the sequencer, code gated by pd, no count"
     if re.search(r"\bsg13g2_\w+", deck_text):
         return "stdcell input buffer"
     return "none"
