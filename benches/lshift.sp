@@ -26,7 +26,7 @@ xdrv    din   stim vdd_lv 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * Only bit 7 moves. The other legs are held at code 0 from the rails.
 
-xshift  din  0  u7  ub7  d7  vdd  vdd_lv  0  gilrung_lshift
+xshift  din  0  vdd  u7  ub7  d7  vdd  vdd_lv  0  gilrung_lshift
 xladder vref vdac u7 0 0 0 0 0 0 0 ub7 vdd vdd vdd vdd vdd vdd vdd
 + d7 vdd vdd vdd vdd vdd vdd vdd vdd 0 gilrung_ladder
 

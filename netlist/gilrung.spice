@@ -17,19 +17,22 @@ xseq code7 code6 code5 code4 code3 code2 code1 code0 test_en test_sel pd test_cl
 * ----------------------------------------------------------------------------
 * Level shifters
 * ----------------------------------------------------------------------------
-* lv_low resets every latch to its off side. The power-down shifter takes
+* lv_low resets every latch to its off side while VDD_LV is absent. In sleep
+* the code shifters hold their down switches off and the ladder's
+* termination switch is off, so the ladder carries no current while VDD is
+* too low for an up PMOS to be turned off. The power-down shifter takes
 * awake, so its off side is asleep, read on its down line.
-xshift7 seq7    lv_low u7 ub7 d7     vdd vdd_lv vss gilrung_lshift
-xshift6 seq6    lv_low u6 ub6 d6     vdd vdd_lv vss gilrung_lshift
-xshift5 seq5    lv_low u5 ub5 d5     vdd vdd_lv vss gilrung_lshift
-xshift4 seq4    lv_low u4 ub4 d4     vdd vdd_lv vss gilrung_lshift
-xshift3 seq3    lv_low u3 ub3 d3     vdd vdd_lv vss gilrung_lshift
-xshift2 seq2    lv_low u2 ub2 d2     vdd vdd_lv vss gilrung_lshift
-xshift1 seq1    lv_low u1 ub1 d1     vdd vdd_lv vss gilrung_lshift
-xshift0 seq0    lv_low u0 ub0 d0     vdd vdd_lv vss gilrung_lshift
-xshifto out_en  lv_low uo ubo dout   vdd vdd_lv vss gilrung_lshift
-xshiftt tap_en  lv_low ut ubt dtap   vdd vdd_lv vss gilrung_lshift
-xshiftp awake   lv_low ua uba asleep vdd vdd_lv vss gilrung_lshift
+xshift7 seq7    lv_low sleep_b u7 ub7 d7     vdd vdd_lv vss gilrung_lshift
+xshift6 seq6    lv_low sleep_b u6 ub6 d6     vdd vdd_lv vss gilrung_lshift
+xshift5 seq5    lv_low sleep_b u5 ub5 d5     vdd vdd_lv vss gilrung_lshift
+xshift4 seq4    lv_low sleep_b u4 ub4 d4     vdd vdd_lv vss gilrung_lshift
+xshift3 seq3    lv_low sleep_b u3 ub3 d3     vdd vdd_lv vss gilrung_lshift
+xshift2 seq2    lv_low sleep_b u2 ub2 d2     vdd vdd_lv vss gilrung_lshift
+xshift1 seq1    lv_low sleep_b u1 ub1 d1     vdd vdd_lv vss gilrung_lshift
+xshift0 seq0    lv_low sleep_b u0 ub0 d0     vdd vdd_lv vss gilrung_lshift
+xshifto out_en  lv_low vdd     uo ubo dout   vdd vdd_lv vss gilrung_lshift
+xshiftt tap_en  lv_low vdd     ut ubt dtap   vdd vdd_lv vss gilrung_lshift
+xshiftp awake   lv_low vdd     ua uba asleep vdd vdd_lv vss gilrung_lshift
 
 * ----------------------------------------------------------------------------
 * Supply detector and sleep
@@ -39,8 +42,9 @@ xpower vdd_lv asleep lv_low sleep sleep_b vdd vss gilrung_power
 * ----------------------------------------------------------------------------
 * Ladder
 * ----------------------------------------------------------------------------
+* The ladder's vdd pin is the gate of its termination switch, on while awake.
 xladder vref vdac u7 u6 u5 u4 u3 u2 u1 u0 ub7 ub6 ub5 ub4 ub3 ub2 ub1 ub0
-+ d7 d6 d5 d4 d3 d2 d1 d0 vdd vss gilrung_ladder
++ d7 d6 d5 d4 d3 d2 d1 d0 sleep_b vss gilrung_ladder
 
 * ----------------------------------------------------------------------------
 * Reference and buffer

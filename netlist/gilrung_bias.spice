@@ -50,7 +50,7 @@ xkick        vbp    sense  vss  vss  sg13_hv_nmos w=1u l=1u
 * vbp at VDD turns off every current source fed from it, and gate at VSS the
 * NMOS pair. sense is held low as well, so xkick stays off and never fights
 * the vbp clamp. On wake the trickle charges sense again and kicks the loop.
-xclamp_vbp   vbp    sleep_b  vdd  vdd  sg13_hv_pmos w=1u l=0.45u
+xclamp_vbp   vbp    sleep_b  vdd  vdd  sg13_hv_pmos w=4u l=0.45u
 xclamp_gate  gate   sleep    vss  vss  sg13_hv_nmos w=1u l=0.45u
 xclamp_sense sense  sleep    vss  vss  sg13_hv_nmos w=1u l=0.45u
 

@@ -46,7 +46,7 @@ xmiller      comp   out   cap_cmim w=41u l=41u
 * With vbp at VDD the tail and xsource are off. first is pulled low so that
 * xdriver stays off, and out is held at VSS for the regulator.
 xclamp_first first  sleep  vss  vss  sg13_hv_nmos w=1u l=0.45u
-xclamp_out   out    sleep  vss  vss  sg13_hv_nmos w=4u l=0.45u
+xclamp_out   out    sleep  vss  vss  sg13_hv_nmos w=40u l=0.45u ng=4
 
 * ----------------------------------------------------------------------------
 * Wire estimate

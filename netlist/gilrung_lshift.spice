@@ -2,7 +2,7 @@
 * gilrung_lshift.spice    VDD_LV to VDD latching level shifter
 * ----------------------------------------------------------------------------
 
-.subckt gilrung_lshift in reset u ub d vdd vdd_lv vss
+.subckt gilrung_lshift in reset enable u ub d vdd vdd_lv vss
 
 * ----------------------------------------------------------------------------
 * Complement input
@@ -57,14 +57,19 @@ xoutbp    ub    nub   vdd   vdd   sg13_hv_pmos w=2u   l=0.4u  ng=1  ; up PMOS of
 * Down switch line
 * ----------------------------------------------------------------------------
 * d follows x, but rises only once u has fallen below the threshold of its
-* sense inverter (ulow high). It falls fast, because the down switch must be
-* off before y has risen and the up lines start to move. Its slow rise only
-* discharges sw into VSS.
+* sense inverter (ulow high), and only while enable is high. It falls fast,
+* because the down switch must be off before y has risen and the up lines
+* start to move. Its slow rise only discharges sw into VSS.
+* enable low holds the down switch off. With VREF up and VDD below about
+* 1 V an up PMOS conducts whatever its gate, which reaches only VDD, so a
+* down switch turned on then would draw current from VREF.
 
-xndan     nd    x     nda   vss   sg13_hv_nmos w=2u   l=0.45u ng=1
-xndbn     nda   ulow  vss   vss   sg13_hv_nmos w=2u   l=0.45u ng=1
-xndap     nd    x     vdd   vdd   sg13_hv_pmos w=2u   l=0.4u  ng=1
-xndbp     nd    ulow  vdd   vdd   sg13_hv_pmos w=2u   l=0.4u  ng=1
+xndan     nd    x      nda   vss   sg13_hv_nmos w=2u   l=0.45u ng=1
+xndbn     nda   ulow   ndb   vss   sg13_hv_nmos w=2u   l=0.45u ng=1
+xndcn     ndb   enable vss   vss   sg13_hv_nmos w=2u   l=0.45u ng=1
+xndap     nd    x      vdd   vdd   sg13_hv_pmos w=2u   l=0.4u  ng=1
+xndbp     nd    ulow   vdd   vdd   sg13_hv_pmos w=2u   l=0.4u  ng=1
+xndcp     nd    enable vdd   vdd   sg13_hv_pmos w=2u   l=0.4u  ng=1
 
 xoutdn    d     nd    vss   vss   sg13_hv_nmos w=6u   l=0.45u ng=2  ; down NMOS off within about 1 ns
 xoutdp    d     nd    vdd   vdd   sg13_hv_pmos w=1u   l=0.4u  ng=1
@@ -90,6 +95,8 @@ xwire_y     y     vss  cparasitic c=3f
 xwire_nu    nu    vss  cparasitic c=2f
 xwire_nub   nub   vss  cparasitic c=2f
 xwire_nd    nd    vss  cparasitic c=2f
+xwire_nda   nda   vss  cparasitic c=1f
+xwire_ndb   ndb   vss  cparasitic c=1f
 xwire_ulow  ulow  vss  cparasitic c=2f
 xwire_dlow  dlow  vss  cparasitic c=2f
 

@@ -34,6 +34,7 @@ xlowp     lv_low  detb    vdd   vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1  ; 11 res
 
 xnorna    sleep_b asleep  vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1
 xnornb    sleep_b lv_low  vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1
+xnornc    sleep_b det     vss   vss   sg13_hv_nmos w=4u   l=0.45u ng=1  ; det leads lv_low on a ramp
 xnorpa    norp    asleep  vdd   vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1  ; series pair, twice the width
 xnorpb    sleep_b lv_low  norp  vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1
 xsleepn   sleep   sleep_b vss   vss   sg13_hv_nmos w=2u   l=0.45u ng=1  ; four clamp gates
