@@ -45,7 +45,8 @@ ctest pad 0 20p
 * ----------------------------------------------------------------------------
 * The VREF current and out are read as their largest values, the current
 * first while VDD is still at 0 V and then over the whole run. The VDD at
-* which the current peaks is printed beside it.
+* which the current peaks is printed beside it, and so is the largest
+* current returned into VREF, which a rising gate line couples back.
 
 * Sparse 1.3, ngspice's default: with KLU the solver's residue in the
 * VREF current moved from 4.9e-6 to 2.6e-7 uA at ss_cold (Gilrung design
@@ -60,6 +61,7 @@ run
 let draw = -i(vref)
 meas tran vref_off_max max draw from=0 to=10u
 meas tran vref_all_max max draw
+meas tran vref_all_min min draw
 meas tran vref_peak_at max_at draw
 meas tran vdd_at_peak find v(vdd) at=$&vref_peak_at
 meas tran out_max max v(out)
@@ -69,11 +71,13 @@ meas tran vref_end avg draw from=$&end_from
 let vref_vdd_off_ua = vref_off_max*1e6
 let vref_max_ua = vref_all_max*1e6
 let vref_end_ua = vref_end*1e6
+let vref_return_ua = -vref_all_min*1e6
 let out_max_mv = out_max*1000
 echo "vref_vdd_off_ua = $&vref_vdd_off_ua"
 echo "vref_max_ua = $&vref_max_ua"
 echo "vref_peak_vdd_v = $&vdd_at_peak"
 echo "vref_end_ua = $&vref_end_ua"
+echo "vref_return_ua = $&vref_return_ua"
 echo "out_max_mv = $&out_max_mv"
 .endc
 .end

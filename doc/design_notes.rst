@@ -728,3 +728,55 @@ than process does, and the crossings at ff, 2.7 V, 125 C and at sf, 3.6 V,
 2 ms, which read the release 31 to 48 mV high, because det holds about
 1.5 pF and the load supplies only tens of nA. The power bench therefore
 raises VDD_LV over 2 s, which agrees with a 20 s rise within 0.5 mV.
+
+8.2 Tap PMOS fed VREF into an unpowered VDD
+-------------------------------------------
+The tap channel was first a transmission gate with its PMOS well on VREF,
+like the ladder's up switches. With VREF up and VDD at 0 V every gate line
+is at 0 V, vdac sits near VREF, and that PMOS passed it to mid, where the
+output channel's PMOS has its p+ in a well on VDD. The VREF current with VDD
+off read 15.5 uA at tt (supply_order bench, signoff sim of 2026-12-25). A
+well on VREF for the output channel's PMOS as well would only move the
+junction to the buffer's output PMOS. The tap channel is therefore one NMOS,
+sized as the output channel's, and the same run without the PMOS read
+4.6e-5 uA.
+
+8.3 Both switches of a leg on while VDD rises
+---------------------------------------------
+With lv_low resetting every latch to its off side, the 1 ms VDD ramp with
+VREF up drew 287 uA from VREF at tt, at VDD = 0.6 V. The reset worked from
+VDD = 0.48 V, and ub and d then followed VDD. An up PMOS has its source and
+well on VREF and its gate only at VDD, so it conducts until VDD passes
+about 0.85 V, while the down NMOS with its gate at VDD turns on from about
+0.5 V. Moving the ladder's termination switch gate from VDD to sleep_b
+alone changed nothing (286.9 uA). Resetting the code latches to their up
+side instead met the VDD ramps (0.069 uA), but with pd high the latches
+then flipped to code 0 when lv_low released at a VDD_LV of about 0.8 V,
+where the pull-downs barely win, and the ramp of VDD_LV drew 2966 uA. The
+code shifters now hold their down switches off while sleep is high (a third
+input on the down line's NAND, driven by sleep_b), the termination switch
+follows sleep_b, and the latches still reset to their off side. The three
+sequences then drew at most 0.81 uA at tt. With the termination gate back
+on VDD and the hold kept, the 1 us ramp read 24 uA at ss_cold.
+
+8.4 Output lifted by leakage at low VDD
+---------------------------------------
+At ff_hot the 1 ms ramp lifted out to 18.0 mV at VDD = 0.21 V, where every
+device is in weak inversion and out divides between the source PMOS's
+leakage and that of the driver and the clamp. The output clamp was widened
+from 4 um to 40 um, which read 10.6 mV, and the vbp clamp from 1 um to
+4 um, so that vbp follows VDD more closely, which read 8.8 mV. The wider
+clamp leaks about 2 nA into out at 125 C in normal mode, against the
+100 uA of the second stage.
+
+8.5 VREF current on the 1 us ramp at ss_cold
+--------------------------------------------
+On the 1 us VDD ramp at ss_cold the largest VREF current is a pulse of a
+few ns near VDD = 0.8 V, where the sleep logic resolves and sleep_b and the
+down lines fall by a few tens of mV. Their gates couple that step into the
+ladder nodes, which sit at VREF. The pulse read 1.06 uA. A pull-down on
+sleep_b driven by det, which leads lv_low on the ramp, was tried at 2, 4, 6
+and 10 um and read 1.52, 1.006, 1.023 and 1.225 uA. The 4 um device is
+kept. The ramp's largest return into VREF is about 41 uA, while ub rises
+with VDD, and it is printed apart from the drawn current that the row
+reads. The 1 ms ramp draws at most 0.004 uA at ss_cold.
