@@ -5,7 +5,7 @@
 CONFIG  := signoff/gilrung.toml
 LADDER  := signoff/gilrung_ladder.toml
 SWEEPS  := sweeps/gilrung_sweeps.toml
-BENCHES := pad dc model settle loop startup current psrr function lshift switching supply_order
+BENCHES := pad dc model settle loop startup current psrr function lshift switching supply_order tap
 JOBS    ?= $(shell nproc)
 PYTHON  ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
