@@ -10,7 +10,7 @@ JOBS    ?= $(shell nproc)
 PYTHON  ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all layout layout-png extract curves model seq flow sim crossings termination mismatch cost check signoff pending test clean
+.PHONY: all layout layout-png extract curves model seq flow sim crossings termination tap-sweep mismatch cost check signoff pending test clean
 
 all: check
 
@@ -82,10 +82,10 @@ sim: extract model seq
 # ----------------------------------------------------------------------------
 # Sweeps outside CI
 # ----------------------------------------------------------------------------
-# Both run from a configuration that CI never reads. The crossings simulate
-# the merged extracted ladder with the other blocks as schematics. The
-# termination sweep edits the schematic ladder's termination parameter, so it
-# runs with --schematic.
+# These run from a configuration that CI never reads. The crossings and the
+# tap sweep simulate the merged extracted ladder with the other blocks as
+# schematics. The termination sweep edits the schematic ladder's termination
+# parameter, so it runs with --schematic.
 crossings: extract model seq
 	$(PYTHON) sweeps/crossings.py
 
@@ -94,6 +94,13 @@ termination:
 	$(PYTHON) sweeps/termination.py --summary build/termination
 	signoff sim $(SWEEPS) termination_mismatch --schematic --corner tt -j 3 --out build/termination_mismatch
 	$(PYTHON) sweeps/termination.py --summary build/termination_mismatch --bench termination_mismatch --cases tt:27
+
+TAP_SWEEP := build/tap_sweep
+
+tap-sweep: extract
+	rm -rf $(TAP_SWEEP)
+	signoff sim $(SWEEPS) tap_sweep --corner tt --out $(TAP_SWEEP)
+	$(PYTHON) sweeps/tap_sweep.py $(TAP_SWEEP)
 
 # ----------------------------------------------------------------------------
 # Ladder mismatch outside CI
