@@ -216,6 +216,47 @@ path resistance came within 4 % of the 4 kohm floor. The NMOS length became
 resistor was lengthened to 36 um. Leakage is 0.29 nA and the path 4.3 to
 6.2 kohm over the corners.
 
+3.2 Ladder tap
+--------------
+With test_en and test_sel high the tap NMOS puts vdac on the pad through
+the shared rppd. The tap bench holds code 255 through the stdcell stand-in,
+reads the pad with test_sel low and then high, and judges pad against vdac
+at 125 C. Runs of ``signoff sim signoff/gilrung.toml tap --corner C`` at
+revision cbc33c0 on 2026-12-25 printed the figures below, and the tap met
+its own row of 0.25 LSB at every corner. With test_sel low the pad read
+against out the pad bench's figures to five digits (4.12).
+
+=======  =================  ===============  ==================
+Corner   Pad against vdac   Loading of vdac  Pad against out
+=======  =================  ===============  ==================
+tt       0.1335 LSB         -0.404 LSB       -0.1338 LSB
+ss_cold  0.1591 LSB         -0.445 LSB       -0.1587 LSB
+ff_hot   0.1188 LSB         -0.364 LSB       -0.1188 LSB
+=======  =================  ===============  ==================
+
+The tester's 10 Mohm loads the ladder's Thevenin resistance, which is the
+unit R at every code, so the tap should scale every code by one factor and
+leave DNL as it is. ``make tap-sweep`` at revision f2b45e9 on 2026-12-25
+swept every code at tt and 27 C twice with the dc bench's scheme, first
+with the tap off and vdac unloaded, then with the tap on and the tester
+load on the pad. The table below compares the two DNL records.
+
+=====================================  =========================
+Figure                                 Value
+=====================================  =========================
+DNL of vdac, tap off                   0.044964 LSB (code 240)
+DNL of the pad, tap on                 0.044937 LSB (code 240)
+Largest difference of the two records  3.5e-5 LSB (code 254)
+Gain, pad against vdac                 0.997945 (-0.21 %)
+=====================================  =========================
+
+The gain is the 10 Mohm against the ladder's 15.6 kohm and the path
+together. The largest differences, about 0.16 uV, lie at the top codes,
+as the tap NMOS's resistance, which rises with the voltage that it passes,
+would give. Each sweep fell back to gmin stepping once, at its first
+point, and the ``signoff sim`` run took about 90 s. Both benches ran as
+first written, and no design attempt failed on the way.
+
 4. Benches
 ==========
 
