@@ -13,20 +13,21 @@ Gilrung supply order bench: VREF first, then VDD, then VDD_LV with pd high
 * VREF stands at 1.2 V from the start and VDD at 0 V for the first 10 us.
 *   1  VDD ramps over 1 us, VDD_LV stays at 0 V
 *   2  VDD ramps over 1 ms, VDD_LV stays at 0 V
-*   3  as 1, then VDD_LV ramps over 1 ms from 30 us with pd high
+*   3  as 2, then VDD_LV ramps over 1 ms from 1030 us with pd high
 * Every logic input is tied to VDD_LV, so sequence 3 asks for code 255 with
 * pd high, and out can only stay low if pd holds it.
 
 .param sequence = 1
-.param vdd_ramp = {sequence == 2 ? 1m : 1u}
+.param vdd_ramp = {sequence == 1 ? 1u : 1m}
+.param lv_start = 1030u
 .param lv_final = {sequence == 3 ? vdd_lv : 0}
-.param tstop    = {sequence == 1 ? 30u : (sequence == 2 ? 1040u : 1060u)}
+.param tstop    = {sequence == 1 ? 30u : (sequence == 2 ? 1040u : 2060u)}
 .param tmax     = {sequence == 1 ? 20n : 1u}
 
 vref   vref_src 0    1.2
 rref   vref_src vref 10
 vdd    vdd      0    pwl(0 0 10u 0 {10u + vdd_ramp} {vdd})
-vlv    vdd_lv   0    pwl(0 0 30u 0 1030u {lv_final})
+vlv    vdd_lv   0    pwl(0 0 {lv_start} 0 {lv_start + 1m} {lv_final})
 
 xdrivers vdd_lv vdd_lv vdd_lv vdd_lv vdd_lv vdd_lv vdd_lv vdd_lv 0 0 vdd_lv 0 vdd_lv
 + c7 c6 c5 c4 c3 c2 c1 c0 ten tsel tpd clk rstn vdd_lv 0 gilrung_drivers
