@@ -32,30 +32,39 @@ MAX_JOBS = 3
 CROSSINGS = ["ss_cold_typ", "ff_hot_low", "sf_cold_high", "fs_cold_high",
              "ss_fastpass_hot", "ff_slowpass_cold"]
 
-# Own-row condition of the level shifter
-LSHIFT_ROW = {"vdd": 3.6, "vdd_lv": 1.08, "temp": -40}
+# Own-row condition of the level shifter and the detector's release
+ROW_CASE = {"vdd": 3.6, "vdd_lv": 1.08, "temp": -40}
+HOT = {"temp": 125}
 
 # Rows that each bench serves, in table order
 ROWS = {
-    "lshift":  ["lshift_toggle"],
-    "loop":    ["pm", "pm_test"],
-    "startup": ["startup"],
-    "pad":     ["pad"],
-    "dc":      ["dnl", "inl", "gate_rail"],
-    "settle":  ["settle", "vref_dip"],
+    "lshift":       ["lshift_toggle"],
+    "loop":         ["pm", "pm_test"],
+    "startup":      ["startup"],
+    "pad":          ["pad"],
+    "tap":          ["tap"],
+    "dc":           ["dnl", "inl", "gate_rail"],
+    "settle":       ["settle", "vref_dip"],
+    "power":        ["power_detect", "power_threshold", "power_release"],
+    "powerdown":    ["pd_current", "pd_current_hot", "pd_out", "wake"],
+    "supply_order": ["supply_order_vref", "supply_order_out", "supply_order_current"],
 }
 
 # Figures printed beside the rows, with no row of their own
 EXTRA = {
-    "dc":     ["dnl_worst_signed", "dnl_worst_code", "inl_worst_signed", "offset48_mv",
-               "vref_drop_max_mv"],
-    "settle": ["vref_up_48_255_mv", "vref_down_48_255_mv", "vref_up_127_128_mv",
-               "vref_down_127_128_mv", "glitch_nvs"],
-    "lshift": ["vref_peak_ma", "down_off_to_up_on_ns", "up_off_to_down_on_ns"],
+    "dc":           ["dnl_worst_signed", "dnl_worst_code", "inl_worst_signed", "offset48_mv",
+                     "vref_drop_max_mv"],
+    "settle":       ["vref_up_48_255_mv", "vref_down_48_255_mv", "vref_up_127_128_mv",
+                     "vref_down_127_128_mv", "glitch_nvs"],
+    "lshift":       ["vref_peak_ma", "down_off_to_up_on_ns", "up_off_to_down_on_ns"],
+    "tap":          ["tap_gain_lsb"],
+    "powerdown":    ["pd_vref_ua", "pd_lv_ua", "awake_shift_mv"],
+    "supply_order": ["vref_peak_vdd_v", "vref_end_ua"],
 }
 
 # Start order, longest first, so that no long run trails at the end
-ORDER = ["pad", "dc", "settle", "startup", "lshift", "loop"]
+ORDER = ["pad", "dc", "settle", "supply_order", "powerdown", "tap", "startup", "power",
+         "lshift", "loop"]
 
 FIGURE_ITEM = re.compile(r"^[A-Za-z_]\w*=\S+$")
 DECK_ERROR = re.compile(r"(\w+_error:|\bERROR\b|\bError\b)")
@@ -86,6 +95,11 @@ class Run:
     why: str = ""
     cells: list = field(default_factory=list)
     extracted: dict = field(default_factory=dict)
+    rows: list = None
+
+    def __post_init__(self):
+        if self.rows is None:
+            self.rows = list(ROWS[self.bench])
 
     @property
     def folder(self):
@@ -97,7 +111,7 @@ class Run:
 
     @property
     def failed(self):
-        return any(row not in self.values for row in ROWS[self.bench])
+        return any(row not in self.values for row in self.rows)
 
     def command(self, config):
         words = ["signoff", "sim", config, self.bench, "--corner", self.corner,
@@ -111,22 +125,48 @@ def plan(corners, benches, settings):
     runs = []
     for corner in corners:
         own = settings[corner]
+        case = {"vdd": own["vdd"], "vdd_lv": own["params"]["vdd_lv"], "temp": own["temp"]}
+        hot = own["temp"] == HOT["temp"]
         for bench in benches:
             if bench == "lshift":
                 runs.append(Run(corner, bench, "lshift", "own"))
-                row_case = {"vdd": own["vdd"], "vdd_lv": own["params"]["vdd_lv"],
-                            "temp": own["temp"]}
-                if row_case != LSHIFT_ROW:
+                if case != ROW_CASE:
                     runs.append(Run(corner, bench, "lshift_row", "3.6 V, 1.08 V, -40 C",
-                                    dict(LSHIFT_ROW)))
+                                    dict(ROW_CASE)))
             elif bench == "startup":
                 for ramp in ("1u", "1m"):
                     runs.append(Run(corner, bench, f"startup_{ramp}", f"tramp {ramp}",
                                     {"tramp": ramp}))
-            elif bench == "pad":
-                runs.append(Run(corner, bench, "pad", "own"))
-                if own["temp"] != 125:
-                    runs.append(Run(corner, bench, "pad_hot", "125 C", {"temp": 125}))
+            elif bench in ("pad", "tap"):
+                runs.append(Run(corner, bench, bench, "own"))
+                if not hot:
+                    runs.append(Run(corner, bench, f"{bench}_hot", "125 C", dict(HOT)))
+            elif bench == "powerdown":
+                if hot:
+                    runs.append(Run(corner, bench, "powerdown", "own"))
+                else:
+                    runs.append(Run(corner, bench, "powerdown", "own",
+                                    rows=["pd_current", "pd_out", "wake"]))
+                    runs.append(Run(corner, bench, "powerdown_hot", "125 C", dict(HOT),
+                                    rows=["pd_current_hot"]))
+            elif bench == "supply_order":
+                # VREF with both supplies at 0 V is the same start in every
+                # sequence, so its row is read from the deck's default one.
+                for sequence in (1, 2, 3):
+                    rows = None if sequence == 1 else ["supply_order_out", "supply_order_current"]
+                    runs.append(Run(corner, bench, f"supply_order_{sequence}",
+                                    f"sequence {sequence}", {"sequence": sequence}, rows=rows))
+            elif bench == "power":
+                # Every run sets the ramp, so that signoff makes one point of
+                # all its rows and simulates the deck once.
+                release = ["power_release"] if case == ROW_CASE else []
+                runs.append(Run(corner, bench, "power_1u", "tramp 1u", {"tramp": "1u"},
+                                rows=["power_detect", "power_threshold", *release]))
+                runs.append(Run(corner, bench, "power_1m", "tramp 1m", {"tramp": "1m"},
+                                rows=["power_detect"]))
+                if not release:
+                    runs.append(Run(corner, bench, "power_row", "3.6 V, 1.08 V, -40 C",
+                                    {"tramp": "1u", **ROW_CASE}, rows=["power_release"]))
             else:
                 runs.append(Run(corner, bench, bench, "own"))
 
@@ -233,9 +273,9 @@ def execute(run, config):
     read_logs(run, ROOT / run.folder)
     run.why = reason(run, stderr)
 
-    print(f"{run.corner:18} {run.label:12} rc={run.returncode} {run.seconds:6.1f} s  "
+    print(f"{run.corner:18} {run.label:14} rc={run.returncode} {run.seconds:6.1f} s  "
           + "  ".join(f"{row}={run.values.get(row, ('-',))[0]} ({run.status.get(row, 'no verdict')})"
-                      for row in ROWS[run.bench])
+                      for row in run.rows)
           + (f"  failed: {run.why}" if run.failed else ""), flush=True)
     return run
 
@@ -246,7 +286,7 @@ def guarded(run, config):
         return execute(run, config)
     except Exception as error:
         run.why = f"crossings.py: {type(error).__name__}: {error}"
-        print(f"{run.corner:18} {run.label:12} failed: {run.why}", flush=True)
+        print(f"{run.corner:18} {run.label:14} failed: {run.why}", flush=True)
         return run
 
 
@@ -279,7 +319,7 @@ def row_status(run, name):
 def least_margins(runs, rows):
     least = {}
     for run in runs:
-        for name in ROWS[run.bench]:
+        for name in run.rows:
             if name not in run.values:
                 least.setdefault(name, None)
                 continue
@@ -297,7 +337,7 @@ def least_margins(runs, rows):
 def unmet(runs):
     bad = []
     for run in runs:
-        for name in ROWS[run.bench]:
+        for name in run.rows:
             if not run.status.get(name, "").startswith("met") or name not in run.values:
                 bad.append((run, name))
     return bad
@@ -422,13 +462,14 @@ def write_doc(runs, config, decks, context):
         "",
         "The ladder is simulated from its drawn layout, as the netlist extracted by",
         "Magic with its parallel switch fingers merged into one device each (make",
-        "extract). The level shifter, bias, buffer and test mux are simulated as",
-        "transistor schematics with estimated wire loads. The circuit of each bench",
-        "below is read back from the cell netlist that signoff wrote for its runs.",
-        "The logic column gives the form in which the bench's deck runs the digital",
-        "part. Note that signoff's status names the schematic in every run, whose",
-        "level shifter, bias, buffer and test mux are schematics. The ladder that",
-        "each run simulated is the one given in this table.",
+        "extract). The level shifter, bias, buffer, test mux and logic-supply",
+        "detector are simulated as transistor schematics with estimated wire loads.",
+        "The circuit of each bench below is read back from the cell netlist that",
+        "signoff wrote for its runs. The logic column gives the form in which the",
+        "bench's deck runs the digital part. Note that signoff's status names the",
+        "schematic in every run, whose level shifter, bias, buffer, test mux and",
+        "detector are schematics. The ladder that each run simulated is the one",
+        "given in this table.",
         "",
         "The circuits simulated by each bench are given in the following table.",
         "",
@@ -452,14 +493,20 @@ def write_doc(runs, config, decks, context):
         "",
         "Each figure below is judged by signoff against the limit of the",
         "specification's row, or of the design's own row for the level shifter, the",
-        "VREF excursion, the test-mode phase margin and the gate lines. The condition",
-        "is the crossing's own supply and temperature unless the table names",
-        "another. The pad row is defined at 125 C, so it is also run at 125 C at the",
-        "cold crossings, and the level shifter's own row sets 3.6 V, 1.08 V and",
-        "-40 C, so it is run there too. The dc bench runs once, at the crossing's",
-        "own temperature. The margin is the distance inside the limit, negative",
-        "where the limit is missed. A run that gave no figure is listed as failed,",
-        "with the reason given by signoff or the bench.",
+        "VREF excursion, the test-mode phase margin, the gate lines, power-down, the",
+        "supply order and the logic-supply detector. The condition is the crossing's",
+        "own supply and temperature unless the table names another. The pad and tap",
+        "rows are defined at 125 C, so they are also run at 125 C at the cold",
+        "crossings. The power-down current has a second row at 125 C, which is read",
+        "from that run alone. The level shifter's own row and the detector's release",
+        "row set 3.6 V, 1.08 V and -40 C, so they are run there too. The startup and",
+        "detector benches run both supply ramps, and the supply-order bench runs each",
+        "of its three sequences. The VREF current with both supplies at 0 V is read",
+        "from the first sequence, because every sequence starts in the same way. The",
+        "dc bench runs once, at the crossing's own temperature. The margin is the",
+        "distance inside the limit, negative where the limit is missed. A run that",
+        "gave no figure is listed as failed, with the reason given by signoff or the",
+        "bench.",
         "",
         "The least margin of each row over every run is given in the following table.",
         "",
@@ -468,7 +515,7 @@ def write_doc(runs, config, decks, context):
     summary_rows = []
     for name in [name for bench in ROWS for name in ROWS[bench] if name in least]:
         found = least[name]
-        failures = sum(1 for run in runs if name in ROWS[run.bench] and name not in run.values)
+        failures = sum(1 for run in runs if name in run.rows and name not in run.values)
         if found is None:
             summary_rows.append([name, limit_text(rows[name]), "none", "", "", failures])
             continue
@@ -482,7 +529,7 @@ def write_doc(runs, config, decks, context):
     lines += ["", "Every figure is given in the following table.", ""]
     result_rows = []
     for run in runs:
-        for name in ROWS[run.bench]:
+        for name in run.rows:
             if name in run.values:
                 value, unit = run.values[name]
                 figure = f"{value} {unit}".strip()
@@ -547,7 +594,7 @@ def write_record(runs):
         writer.writerow(["crossing", "run", "bench", "condition", "folder", "exit", "seconds",
                          "row", "value", "unit", "status", "reason"])
         for run in runs:
-            for name in ROWS[run.bench]:
+            for name in run.rows:
                 value, unit = run.values.get(name, ("", ""))
                 writer.writerow([run.corner, run.label, run.bench, run.condition, run.folder,
                                  run.returncode, f"{run.seconds:.1f}", name, value, unit,
@@ -559,19 +606,19 @@ def write_record(runs):
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
+    global OUT, RECORD
     parser = argparse.ArgumentParser(description="Run each block bench at each crossing.")
     parser.add_argument("--corners", default=",".join(CROSSINGS))
     parser.add_argument("--benches", default=",".join(ROWS))
     parser.add_argument("--jobs", type=int, default=MAX_JOBS)
     parser.add_argument("--no-doc", action="store_true")
+    parser.add_argument("--out", type=Path, default=OUT)
     arguments = parser.parse_args(argv)
 
     with open(ROOT / CONFIG, "rb") as handle:
         config = tomllib.load(handle)
     settings = {corner["name"]: corner for corner in config["corner"]}
     rows = {row["name"]: row for row in config["spec"]}
-    decks = {bench["name"]: (ROOT / bench["deck"]).read_text()
-             for bench in config["bench"] if bench["name"] in ROWS and "deck" in bench}
 
     corners = arguments.corners.split(",")
     benches = arguments.benches.split(",")
@@ -579,15 +626,25 @@ def main(argv=None):
     unknown += [name for name in benches if name not in ROWS]
     missing = [name for bench in benches if bench in ROWS for name in ROWS[bench]
                if name not in rows]
+    paths = {bench["name"]: ROOT / bench["deck"] for bench in config["bench"]
+             if bench["name"] in benches and "deck" in bench}
+    absent = [str(path.relative_to(ROOT)) for path in paths.values() if not path.is_file()]
     if unknown:
         print(f"crossings: unknown corner or bench {', '.join(unknown)}", file=sys.stderr)
         return 2
     if missing:
         print(f"crossings: no row {', '.join(missing)} in {CONFIG}", file=sys.stderr)
         return 2
+    if absent:
+        print(f"crossings: no deck {', '.join(absent)}", file=sys.stderr)
+        return 2
     if not 1 <= arguments.jobs <= MAX_JOBS:
         print(f"crossings: at most {MAX_JOBS} jobs", file=sys.stderr)
         return 2
+
+    OUT = arguments.out
+    RECORD = OUT / "runs.csv"
+    decks = {name: path.read_text() for name, path in paths.items()}
 
     words = argv if argv is not None else sys.argv[1:]
     context = {

@@ -4,6 +4,7 @@
 
 import csv
 import sys
+from collections import Counter
 import tomllib
 from pathlib import Path
 
@@ -57,6 +58,20 @@ def test_vref_dip_row_matches_the_own_row():
     assert ROWS["vref_dip"]["max"] == 60
 
 
+def test_power_rows_match_the_own_rows():
+    with open(ROOT / "signoff" / "gilrung.toml", "rb") as handle:
+        own = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    for bench in ("power", "powerdown", "supply_order"):
+        for name in crossings.ROWS[bench]:
+            for key in ("figure", "cell", "min", "max", "unit"):
+                assert ROWS[name].get(key) == own[name].get(key), (name, key)
+
+            # supply and temperature come from the run, parameters from the row
+            sweep = {key: value for key, value in own[name].get("at", {}).items()
+                     if key not in ("vdd", "vdd_lv", "temp")}
+            assert ROWS[name].get("at", {}) == sweep, name
+
+
 # ----------------------------------------------------------------------------
 # Plan
 # ----------------------------------------------------------------------------
@@ -69,19 +84,89 @@ def test_plan_adds_the_row_conditions():
     assert ("sf_cold_high", "lshift_row") not in labels
     assert ("ss_cold_typ", "lshift_row") in labels
 
-    # pad at 125 C only where the crossing is cold
+    # pad and tap at 125 C only where the crossing is cold
     assert ("ff_hot_low", "pad_hot") not in labels
     assert ("ff_slowpass_cold", "pad_hot") in labels
+    assert ("ss_fastpass_hot", "tap_hot") not in labels
+    assert ("ss_cold_typ", "tap_hot") in labels
 
     assert sum(run.bench == "startup" for run in runs) == 2 * len(crossings.CROSSINGS)
     assert len({run.folder for run in runs}) == len(runs)
 
 
+def planned(corner, bench):
+    return {run.label: (run.at, run.rows) for run in crossings.plan([corner], [bench], SETTINGS)}
+
+
+def test_tap_runs_like_the_pad():
+    assert planned("sf_cold_high", "tap") == {"tap": ({}, ["tap"]),
+                                              "tap_hot": ({"temp": 125}, ["tap"])}
+    assert planned("ff_hot_low", "tap") == {"tap": ({}, ["tap"])}
+
+
+def test_power_down_current_at_125_c_comes_from_its_own_run():
+    assert planned("ss_cold_typ", "powerdown") == {
+        "powerdown":     ({}, ["pd_current", "pd_out", "wake"]),
+        "powerdown_hot": ({"temp": 125}, ["pd_current_hot"]),
+    }
+    assert planned("ss_fastpass_hot", "powerdown") == {
+        "powerdown": ({}, ["pd_current", "pd_current_hot", "pd_out", "wake"]),
+    }
+
+
+def test_supply_order_runs_each_sequence():
+    assert planned("fs_cold_high", "supply_order") == {
+        "supply_order_1": ({"sequence": 1},
+                           ["supply_order_vref", "supply_order_out", "supply_order_current"]),
+        "supply_order_2": ({"sequence": 2}, ["supply_order_out", "supply_order_current"]),
+        "supply_order_3": ({"sequence": 3}, ["supply_order_out", "supply_order_current"]),
+    }
+
+
+def test_power_runs_each_ramp_and_the_release_case():
+    assert planned("ff_hot_low", "power") == {
+        "power_1u":  ({"tramp": "1u"}, ["power_detect", "power_threshold"]),
+        "power_1m":  ({"tramp": "1m"}, ["power_detect"]),
+        "power_row": ({"tramp": "1u", "vdd": 3.6, "vdd_lv": 1.08, "temp": -40},
+                      ["power_release"]),
+    }
+
+    # the release case is this crossing's own
+    assert planned("ff_slowpass_cold", "power") == {
+        "power_1u": ({"tramp": "1u"}, ["power_detect", "power_threshold", "power_release"]),
+        "power_1m": ({"tramp": "1m"}, ["power_detect"]),
+    }
+
+
+def test_every_row_is_read_at_every_crossing():
+    runs = crossings.plan(crossings.CROSSINGS, list(crossings.ROWS), SETTINGS)
+    every = {name for names in crossings.ROWS.values() for name in names}
+    for corner in crossings.CROSSINGS:
+        served = Counter(name for run in runs if run.corner == corner for name in run.rows)
+        assert set(served) == every
+        assert served["pd_current_hot"] == served["power_release"] == 1
+        assert served["supply_order_vref"] == served["power_threshold"] == 1
+        assert served["supply_order_out"] == served["supply_order_current"] == 3
+        assert served["power_detect"] == served["startup"] == 2
+
+
+def test_wake_is_read_slow_at_low_supply_and_cold():
+    runs = crossings.plan(crossings.CROSSINGS, ["powerdown"], SETTINGS)
+    slow = [run for run in runs if "wake" in run.rows
+            and SETTINGS[run.corner]["process"] == "ss"
+            and SETTINGS[run.corner]["vdd"] == 2.7
+            and run.at.get("temp", SETTINGS[run.corner]["temp"]) == -40]
+    assert [(run.corner, run.label) for run in slow] == [("ss_cold_typ", "powerdown")]
+
+
 def test_start_order_puts_the_longest_benches_first():
     runs = crossings.plan(["ss_cold_typ"], list(crossings.ROWS), SETTINGS)
     ordered = crossings.start_order(runs)
+    benches = [run.bench for run in ordered]
     assert ordered[0].bench == "pad"
-    assert [run.bench for run in ordered].index("dc") < [run.bench for run in ordered].index("loop")
+    assert benches.index("dc") < benches.index("loop")
+    assert benches.index("supply_order") < benches.index("power")
+    assert benches.index("powerdown") < benches.index("startup")
 
 
 def test_command_runs_one_core_and_sets_the_condition():
@@ -89,6 +174,21 @@ def test_command_runs_one_core_and_sets_the_condition():
     words = run.command(crossings.CONFIG)
     assert words[words.index("-j") + 1] == "1"
     assert words[-2:] == ["--at", "temp=125"]
+
+    run = crossings.plan(["ss_cold_typ"], ["power"], SETTINGS)[-1]
+    words = run.command(crossings.CONFIG)
+    assert run.label == "power_row"
+    assert [words[index + 1] for index, word in enumerate(words) if word == "--at"] == [
+        "tramp=1u", "vdd=3.6", "vdd_lv=1.08", "temp=-40"]
+
+
+def test_missing_deck_stops_before_any_run(tmp_path, monkeypatch, capsys):
+    (tmp_path / "sweeps").mkdir()
+    (tmp_path / crossings.CONFIG).write_text((ROOT / crossings.CONFIG).read_text())
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    assert crossings.main(["--benches", "powerdown", "--no-doc"]) == 2
+    assert "no deck benches/powerdown.sp" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
 
 
 # ----------------------------------------------------------------------------
@@ -154,6 +254,50 @@ def test_run_that_printed_nothing_is_failed():
     assert run.why == "RuntimeError: boom"
 
 
+def test_run_is_judged_on_its_own_rows_alone():
+    own, hot = crossings.plan(["ss_cold_typ"], ["powerdown"], SETTINGS)
+    for run, current in ((own, "0.4"), (hot, "0.7")):
+        lines = [f"row {name}, met on the schematic: {current} uA (at most 1) at ss_cold_typ"
+                 for name in ("pd_current", "pd_current_hot")]
+        finished(run, "\n".join(lines) + "\n",
+                 [("pd_current", current, "uA"), ("pd_current_hot", current, "uA")])
+
+    # the own run's figure for the hot row was taken at -40 C, so it is not read
+    least = crossings.least_margins([own, hot], ROWS)
+    assert least["pd_current_hot"][3] is hot
+    assert least["pd_current_hot"][0] == pytest.approx(0.3)
+    assert least["pd_current"][3] is own
+
+    # the own run still misses pd_out and wake, and the hot run misses nothing
+    assert own.failed and not hot.failed
+    assert [name for _, name in crossings.unmet([own, hot])] == ["pd_out", "wake"]
+
+
+def test_missing_sequence_row_fails():
+    first, second, _ = crossings.plan(["ss_cold_typ"], ["supply_order"], SETTINGS)
+    finished(second, "row supply_order_current, met on the schematic: 0.2 uA (at most 1)\n",
+             [("supply_order_current", "0.2", "uA")])
+    assert second.failed
+    assert [name for _, name in crossings.unmet([second])] == ["supply_order_out"]
+
+    finished(first, "row supply_order_out, met on the schematic: 1 mV (at most 10)\n"
+                    "row supply_order_current, met on the schematic: 0.2 uA (at most 1)\n",
+             [("supply_order_out", "1", "mV"), ("supply_order_current", "0.2", "uA")])
+    assert first.failed
+    assert [name for _, name in crossings.unmet([first])] == ["supply_order_vref"]
+
+
+def test_missing_release_fails_in_its_own_run():
+    runs = {run.label: run for run in crossings.plan(["ss_cold_typ"], ["power"], SETTINGS)}
+    row = runs["power_row"]
+    finished(row, "row power_detect, met on the schematic: 99.8 % (at least 90)\n",
+             [("power_detect", "99.8", "%")])
+    assert row.failed
+    assert [name for _, name in crossings.unmet([row])] == ["power_release"]
+    assert crossings.margin("0.95", ROWS["power_threshold"]) == pytest.approx(-0.05)
+    assert crossings.margin("0.45", ROWS["power_threshold"]) == pytest.approx(-0.05)
+
+
 def test_missed_row_is_not_failed_but_unmet():
     run = crossings.Run("ff_hot_low", "settle", "settle", "own", returncode=1)
     finished(run, "row vref_dip, missed on the schematic: 75 mV (at most 60) at ff_hot_low\n"
@@ -186,7 +330,8 @@ def test_cells_name_the_extracted_ladder(tmp_path):
 
 def test_logic_form_follows_the_deck():
     for bench, form in [("dc", "stand-in"), ("settle", "synthesised"), ("pad", "RTL"),
-                        ("loop", "none"), ("startup", "none")]:
+                        ("loop", "none"), ("startup", "none"), ("powerdown", "synthesised"),
+                        ("supply_order", "synthesised"), ("power", "none")]:
         text = (ROOT / "benches" / f"{bench}.sp").read_text()
         assert form in crossings.logic_form(text)
 
