@@ -32,6 +32,11 @@ MAX_JOBS = 3
 CROSSINGS = ["ss_cold_typ", "ff_hot_low", "sf_cold_high", "fs_cold_high",
              "ss_fastpass_hot", "ff_slowpass_cold"]
 
+# Benches run at a locked corner beside the crossings: the power-down bench at
+# ss, 2.7 V and -40 C with slow passives (wake at its slowest) and at ff, 3.6 V
+# and 125 C with fast passives (the leakage of pd_current at its largest).
+LOCKED = {"ss_cold": ["powerdown"], "ff_hot": ["powerdown"]}
+
 # Own-row condition of the level shifter and the detector's release
 ROW_CASE = {"vdd": 3.6, "vdd_lv": 1.08, "temp": -40}
 HOT = {"temp": 125}
@@ -170,6 +175,16 @@ def plan(corners, benches, settings):
             else:
                 runs.append(Run(corner, bench, bench, "own"))
 
+    return runs
+
+
+def locked_runs(corners, benches, settings):
+    # runs at the locked corners that the crossings do not already hold
+    runs = []
+    for corner, names in LOCKED.items():
+        if corner in corners:
+            continue
+        runs += plan([corner], [name for name in names if name in benches], settings)
     return runs
 
 
@@ -445,6 +460,14 @@ def write_doc(runs, config, decks, context):
         "the crossings below, where a level shifter, a bias or a loop can meet its",
         "worst case. Each block's shortest bench was run once at each of them through",
         "the sweep configuration outside CI. VREF is 1.2 V through 10 ohm in every run.",
+    ]
+    if any(run.corner in LOCKED for run in runs):
+        lines += [
+            "The power-down bench was also run at the locked corners ss_cold, for wake",
+            "with slow passives, and ff_hot, for pd_current with fast passives, which CI",
+            "runs as well.",
+        ]
+    lines += [
         "",
         "The crossings are defined in the following table.",
         "",
@@ -612,6 +635,8 @@ def main(argv=None):
     parser.add_argument("--benches", default=",".join(ROWS))
     parser.add_argument("--jobs", type=int, default=MAX_JOBS)
     parser.add_argument("--no-doc", action="store_true")
+    parser.add_argument("--no-locked", action="store_true",
+                        help="leave out the runs at the locked corners")
     parser.add_argument("--out", type=Path, default=OUT)
     arguments = parser.parse_args(argv)
 
@@ -654,6 +679,8 @@ def main(argv=None):
         "jobs": arguments.jobs,
     }
     runs = plan(corners, benches, settings)
+    if not arguments.no_locked:
+        runs += locked_runs(corners, benches, settings)
 
     (ROOT / OUT).mkdir(parents=True, exist_ok=True)
     start = time.monotonic()

@@ -365,3 +365,18 @@ def test_failed_run_stays_in_the_table_and_record(tmp_path, monkeypatch):
         records = list(csv.DictReader(handle))
     assert len(records) == 5
     assert [record["status"].startswith("failed") for record in records].count(True) == 3
+
+
+def test_power_down_runs_at_the_locked_slow_and_fast_corners():
+    runs = crossings.locked_runs(crossings.CROSSINGS, list(crossings.ROWS), SETTINGS)
+    served = {(run.corner, row) for run in runs for row in run.rows}
+    assert ("ss_cold", "wake") in served
+    assert ("ff_hot", "pd_current") in served
+    assert {run.bench for run in runs} == {"powerdown"}
+    assert SETTINGS["ff_hot"]["res"] == "bcs" and SETTINGS["ff_hot"]["vdd"] == 3.6
+
+
+def test_locked_runs_follow_the_bench_list():
+    assert crossings.locked_runs(crossings.CROSSINGS, ["dc"], SETTINGS) == []
+    runs = crossings.locked_runs(["ff_hot"], ["powerdown"], SETTINGS)
+    assert {run.corner for run in runs} == {"ss_cold"}
