@@ -57,6 +57,12 @@ module seq_reset_tb;
         #20 test_clk = 1'b0;
     endtask
 
+    task automatic release_and_edge();
+        #20 sample("released");
+        edge_clock();
+        sample("edge");
+    endtask
+
     // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
@@ -93,21 +99,15 @@ module seq_reset_tb;
         test_en  = 1'b1;
         #20 sample("reset");
         rst_n = 1'b1;
-        #20 sample("released");
-        edge_clock();
-        sample("edge");
+        release_and_edge();
         edge_clock();
         sample("edge");
 
         // mode changes and power-down
         test_en = 1'b0;
-        #20 sample("released");
-        edge_clock();
-        sample("edge");
+        release_and_edge();
         test_en = 1'b1;
-        #20 sample("released");
-        edge_clock();
-        sample("edge");
+        release_and_edge();
 
         test_sel = 1'b1;
         #20 sample("released");
@@ -116,9 +116,7 @@ module seq_reset_tb;
         edge_clock();
         sample("power_down");
         pd = 1'b0;
-        #20 sample("released");
-        edge_clock();
-        sample("edge");
+        release_and_edge();
 
         $display("samples = %0d", samples);
         $display("unknown_bits = %0d", unknown_bits);

@@ -85,19 +85,21 @@ def test_mode_changes_restart_the_sequence():
 def test_enables_follow_test_sel_and_pd():
     Row = sequence.Row
     rows = sequence.expected(mode_steps())
-    assert rows[5] == Row(5, 0, 1, 0, 1)
-    assert rows[6] == Row(5, 0, 0, 1, 1)
-    assert rows[7] == Row(6, 0, 0, 1, 1)
-    assert rows[8] == Row(0, 0, 0, 0, 0)
-    assert rows[9] == Row(0, 0, 0, 0, 0)
-    assert rows[10] == Row(0, 0, 0, 1, 1)
-    assert rows[11] == Row(1, 0, 0, 1, 1)
-    assert rows[12] == Row(0x5A, 0, 0, 0, 1)
-    assert rows[13] == Row(0x5A, 0, 0, 0, 1)
-    assert rows[14] == Row(0, 0, 0, 0, 0)
-    assert rows[15] == Row(0, 0, 0, 0, 0)
-    assert rows[16] == Row(0x5A, 0, 0, 0, 1)
-    assert rows[17] == Row(0, 0, 1, 0, 1)
+    assert rows[5:18] == [
+        Row(5, 0, 1, 0, 1),
+        Row(5, 0, 0, 1, 1),
+        Row(6, 0, 0, 1, 1),
+        Row(0, 0, 0, 0, 0),
+        Row(0, 0, 0, 0, 0),
+        Row(0, 0, 0, 1, 1),
+        Row(1, 0, 0, 1, 1),
+        Row(0x5A, 0, 0, 0, 1),
+        Row(0x5A, 0, 0, 0, 1),
+        Row(0, 0, 0, 0, 0),
+        Row(0, 0, 0, 0, 0),
+        Row(0x5A, 0, 0, 0, 1),
+        Row(0, 0, 1, 0, 1),
+    ]
     assert rows[-1] == Row(2, 0, 1, 0, 1)
 
 
