@@ -33,12 +33,15 @@ xdegen       source  vss  vss  rppd w=3u l=260u b=0
 * runs, xsense pulls sense to a few mV and xkick is off (20 pA at ff_hot).
 * 400 um of channel keeps the trickle at 15 to 90 nA over the corners, and its
 * gates sit on gate so that it weakens as the loop comes up.
-xtrickle1    trickle1  gate  trickle0  vdd  sg13_hv_pmos w=0.4u l=100u
+xtrickle1    trickle1  gate  vdd       vdd  sg13_hv_pmos w=0.4u l=100u
 xtrickle2    trickle2  gate  trickle1  vdd  sg13_hv_pmos w=0.4u l=100u
 xtrickle3    trickle3  gate  trickle2  vdd  sg13_hv_pmos w=0.4u l=100u
-xtrickle4    sense     gate  trickle3  vdd  sg13_hv_pmos w=0.4u l=100u
-* cuts the trickle in sleep, far wider than the stack so it adds no drop
-xtrickle_cut trickle0  sleep vdd       vdd  sg13_hv_pmos w=1u l=0.45u
+xtrickle4    trickle4  gate  trickle3  vdd  sg13_hv_pmos w=0.4u l=100u
+* Cuts the trickle in sleep, far wider than the stack so it adds no drop.
+* It sits at the sense end, so that the stack rests at VDD through its
+* own channels in sleep. At the VDD end it left the stack nodes floating,
+* and at ff_hot one sat at -2.3 V when the pad bench woke the macro.
+xtrickle_cut sense     sleep trickle4  vdd  sg13_hv_pmos w=1u l=0.45u
 * same as xunit, sinks 5 uA against at most 90 nA of trickle
 xsense       sense  gate   vss  vss  sg13_hv_nmos w=4u l=2u
 * pulls vbp down and so forces current into xunit while the loop is dead

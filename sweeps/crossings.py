@@ -27,7 +27,7 @@ CONFIG = "sweeps/gilrung_sweeps.toml"
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.rst")
 RECORD = OUT / "runs.csv"
-MAX_JOBS = 3
+MAX_JOBS = 6
 
 CROSSINGS = ["ss_cold_typ", "ff_hot_low", "sf_cold_high", "fs_cold_high",
              "ss_fastpass_hot", "ff_slowpass_cold"]
