@@ -820,4 +820,33 @@ sleep_b driven by det, which leads lv_low on the ramp, was tried at 2, 4, 6
 and 10 um and read 1.52, 1.006, 1.023 and 1.225 uA. The 4 um device is
 kept. The ramp's largest return into VREF is about 41 uA, while ub rises
 with VDD, and it is printed apart from the drawn current that the row
-reads. The 1 ms ramp draws at most 0.004 uA at ss_cold.
+reads. The 1 ms ramp draws at most 0.004 uA at ss_cold. After the trickle cut
+moved to the sense end (section 8.7) the pulse read 1.0037 uA, and the row
+stays listed as missed.
+
+8.6 Pad bench slower with eleven level shifters
+-----------------------------------------------
+The pad bench's runs took about 20 minutes each in ``make crossings``, where
+the same crossings took 7.5 minutes before the power-down and tap work. The
+revision before that work (56d8c04) and the present one were run side by
+side at tt and 125 C with ``signoff sim signoff/gilrung.toml pad --corner tt``
+on 2026-12-25, with three crossing runs sharing the machine. They took 895 s
+and 1202 s for 61,740 and 61,776 accepted timepoints. The circuit grew from
+317 to 434 MOS devices, mostly the three new level shifters, which accounts
+for the 34 % per timepoint. The rest of the difference from the earlier
+figures is the machine, which ran the old revision's pad bench in 895 s
+where the ``.ci/run`` of revision bd7beeb took at most 418 s.
+
+8.7 Trickle stack left floating in sleep
+----------------------------------------
+The pad bench stopped with a timestep too small at 35 ns at ff_hot and
+125 C, and at two crossings at 125 C, while the macro woke from the sleep
+state in which its first operating point leaves it. The trickle cut then
+sat at the VDD end of the start-up stack, so in sleep the four stack nodes
+floated, and one of them read -2.3 V at ff_hot before it was pulled up on
+wake. The cut now sits at the sense end. The stack rests at VDD through its
+own channels, whose gates the gate clamp holds at VSS, and the pad bench
+passes its first 1.5 us at every corner and at both crossings. The
+precharged stack also kicks the loop at once, so wake fell from 1.93 to
+0.22 us at tt and from 1.07 to 0.24 us at ss_cold (``signoff sim`` of the
+powerdown bench on 2026-12-25).
