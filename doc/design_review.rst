@@ -287,11 +287,9 @@ findings are listed below.
 
 The landed macro and the plan for its modes, supplies and drawn blocks were
 reviewed in the same way, and each finding was checked against the netlists
-or the sign-off tool's behaviour. The findings on the landed macro and the
-first finding on the plan are listed below. The other findings on the plan
-(the logic-supply detector, the power-down latch preset, the power-down
-budget and the ladder tap) come with the power-down and tap blocks, which
-are not built yet.
+or the sign-off tool's behaviour. The findings on the landed macro (L1 to
+L6) and on the plan for its modes and supplies (M1 to M5) are listed below.
+The results of M1 to M5 are from the ``.ci/run`` of revision f39be92.
 
 .. list-table::
    :header-rows: 1
@@ -385,9 +383,74 @@ are not built yet.
        (Gilrung design notes, section 1.7).
      - supply_order bench, VREF up with VDD and VDD_LV at 0 V for 10 us, then
        VDD ramped over 1 us: own row supply_order_vref 75 nA worst
-       (ff_hot) against 1 uA, 45 pA at tt. out while VDD rises with
-       VDD_LV at 0 V reads up to 674 mV, which comes with the logic-
-       supply detector.
+       (ff_hot) against 1 uA, 45 pA at tt, at revision e23b3fb. In the
+       ``.ci/run`` of revision f39be92 it read 75 nA at ff_hot.
+   * - M2
+     - A detector load of 0.3 uA has about 180 fF of gate and cannot follow
+       a 1 us VDD ramp. At ss_cold its node crosses VDD/2 only at 1.1 to
+       1.25 us, while the latches resolve unreset near 0.37 us, so out
+       follows a random code for about 0.7 us.
+     - serious
+     - gilrung_power lifts its detector node with 1 pF of cap_cmim from
+       VDD, and lv_low resets every code and channel latch to its off side
+       through one hv NMOS on the latch node (Gilrung design notes,
+       section 8.1). The sleep NOR also takes the detector node, which
+       leads lv_low on a ramp.
+     - Own row power_detect on gilrung_power alone: lv_low at least 99.84 %
+       of VDD from VDD = 1 V on both ramps against 90 %. power_threshold
+       0.606 to 0.809 V against 0.5 to 0.9 V. supply_order_out on the 1 us ramp:
+       6.75 mV at ss_cold against 10 mV.
+   * - M3
+     - With pd held high while VDD_LV ramps, the detector releases near
+       0.5 V but the pd shifter's pull-down wins only near 0.65 V, and in
+       between sleep follows the pd latch's power-up state.
+     - moderate
+     - The power-down shifter takes awake, so the lv_low reset, which puts
+       every latch on its off side, presets it to asleep.
+     - supply_order sequence 3 (VDD over 1 ms, then VDD_LV over 1 ms with
+       pd high and code 255 asked): out 8.80 mV and VREF 0.081 uA
+       at most, against 10 mV and 1 uA.
+   * - M4
+     - The power-down budget gave the VREF switches 0.05 uA, but 2560 um of
+       NMOS at 59 pA/um with 1.2 V across leaks 0.15 uA at ff and 125 C,
+       and well junctions had no line.
+     - moderate
+     - In sleep the code shifters hold both switches of every leg off and
+       the termination switch is off, so no switch has VREF across it to
+       VSS. vbp is clamped to VDD, gate and the start-up sense node to
+       VSS, and a series PMOS cuts the trickle.
+     - Own rows pd_current (0.158 uA worst at ff_hot, against 1 uA) and pd_current_hot at
+       125 C (0.158 uA), with pd_out 0.00047 mV against 10 mV and wake
+       0.239 us worst (ss_cold) against 5 us. The VDD_LV current in power-down is printed
+       beside them (0.012 uA at tt, 2.10 uA at ff_hot). The planted fault
+       trickle_cut_inverted (the trickle cut's gate on sleep_b) was aimed
+       at wake in that run, where it left no wake figure at tt and ss_cold
+       and was not counted as caught. It is now aimed at startup, which a
+       patched copy reads as 46.8 us at ss_cold against 20 us (signoff sim,
+       2026-12-26), with no full ``.ci/run`` since. The fault pd_kick_unclamped, planted while the
+       cut sat at the VDD end, is no longer caught by pd_current
+       (0.158 uA at ff_hot with it) and is listed.
+   * - M5
+     - Reading the tap at the end of the pad bench lengthens its three runs,
+       which already set the end of CI.
+     - minor
+     - The tap has its own bench with a stdcell stand-in holding code 255
+       and the tap channel on.
+     - Own row tap at 125 C: 0.159 LSB worst (ss_cold) against 0.25 LSB, gain of the tester
+       load -0.36 to -0.44 LSB printed beside it. The tap bench's three runs took
+       0.7 single-thread minutes. ``make tap-sweep`` at tt shows the
+       tap's DNL equal to the ladder's within 3.5e-5 LSB (Gilrung design
+       notes, section 3.2).
+
+Two hazards that the review did not name were met while these modes were
+built. A tap PMOS passed VREF into the unpowered VDD through the output
+channel's PMOS, so the tap channel is one NMOS (Gilrung design notes,
+section 8.2). While VDD rises below about 0.85 V an up PMOS cannot be
+turned off, and a down NMOS reset on turns on from about 0.5 V, so both
+switches of a leg conducted (287 uA from VREF at tt). The code shifters
+therefore hold their down lines low in sleep, and the termination switch
+follows sleep_b (Gilrung design notes, section 8.3). supply_order_current
+covers both.
 
 6. Fifth review: sign-off cost
 ==============================

@@ -6,25 +6,31 @@ level from 225 mV (code 48) to 1.195 V (code 255) into the regulator's 10 pF
 reference pin. The analog blocks run on sg13_hv devices from VDD (2.7 to
 3.6 V). The code arrives from sg13g2_stdcell logic on VDD_LV (1.08 to 1.32 V),
 and VREF is 1.2 V from the board through 10 ohm, so one LSB is 4.69 mV. A test
-mode connects the output to an analog pad through a transmission gate.
+mode puts either the output or the ladder output on an analog pad. In
+power-down, and whenever VDD_LV is absent, the output is held at ground and
+the macro draws leakage only.
 
 ## 1 Block diagram
 
 ```
- VDD_LV domain                         VDD domain
-              +-------------+  q[7:0]  +----------------+ u, ub, d +----------------+  vdac  +----------------+  out
- code[7:0] -->| gilrung_seq |--------->| gilrung_lshift |-------->| gilrung_ladder |------->| gilrung_buffer |---+---> 10 pF
- test_clk --->| code mux,   |          |   x 8          |         | R-2R, rppd,    |        | PMOS pair,     |   |
- rst_n ------>| sequencer   |          +----------------+         | TG switches    |        | Miller, x1     |   |
- test_en -+-->|             |          +----------------+         +----------------+        +----------------+   |
- done <---|---|             |     +--->| gilrung_lshift |-----+          ^ VREF 1.2 V, 10 ohm     ^ vbp          |
-          |   +-------------+     |    +----------------+     |                          +----------------+      |
-          +-----------------------+                           |                          |  gilrung_bias  |      |
-                                                              |                          +----------------+      |
-                                                              |   +-----------------+                            |
-                                                              +-->| gilrung_testmux |<---------------------------+
-                                                                  |  TG + rppd      |---> pad (tester 10 Mohm, 20 pF)
-                                                                  +-----------------+
+ VDD_LV domain                             VDD domain
+               +--------------+  q[7:0]  +-------------------+ u, ub, d +----------------+  vdac  +----------------+  out
+ code[7:0] --->| gilrung_seq  |--------->| gilrung_lshift x8 |--------->| gilrung_ladder |--+---->| gilrung_buffer |--+--> 10 pF
+ test_clk ---->|              |          +-------------------+          | R-2R, rppd,    |  |     | PMOS pair,     |  |
+ rst_n ------->| code mux,    |  out_en, +-------------------+          | TG switches    |  |     | Miller, x1     |  |
+ test_en ----->| sequencer,   |  tap_en  | gilrung_lshift x2 |--+       +----------------+  |     +----------------+  |
+ test_sel ---->| mode enables |--------->+-------------------+  |         ^ VREF 1.2 V,     |          ^ vbp          |
+ pd ---------->|              |  awake   +-------------------+  |           10 ohm          |     +----------------+  |
+ done <--------|              |--------->| gilrung_lshift x1 |  |                           |     |  gilrung_bias  |  |
+               +--------------+          +-------------------+  |                           |     +----------------+  |
+                                                   | asleep     |  +-----------------+      |                         |
+                                                   v            +->| gilrung_testmux |<-----+-------------------------+
+                                         +-------------------+     | out and tap     |
+                                VDD_LV ->| gilrung_power     |     | channels, rppd  |---> pad (tester 10 Mohm, 20 pF)
+                                         | detector, sleep   |     +-----------------+
+                                         +-------------------+
+                                           lv_low resets every shifter; sleep and sleep_b reach the code
+                                           shifters, the ladder's termination switch, the bias and the buffer
 ```
 
 Each block is one hand-written SPICE subcircuit in `netlist/`, with the reason
@@ -32,18 +38,19 @@ for each size beside its device. `netlist/gilrung.spice` is the top level. The
 ladder with its switches is drawn by `layout/ladder.py`, a KLayout script that
 places the kit's own rppd, nmosHV, pmosHV, ntap1 and ptap1 PCells. The
 Verilog-A model of the whole DAC is `model/gilrung.va`, described in
-`doc/model.rst`. The code mux and test-mode sequencer `gilrung_seq` is
+`doc/model.rst`. The code mux, test-mode sequencer and mode enables, `gilrung_seq`, are
 synthesisable SystemVerilog in `rtl/gilrung_seq.sv` (`doc/sequencer.rst`).
 The datasheet is `doc/datasheet.rst`.
 
 | Block | File | Function |
 |---|---|---|
 | gilrung_ladder | `netlist/gilrung_ladder.spice`, `layout/ladder.py` | 8-bit R-2R of 3 um x 180 um rppd units, each leg switched to VREF by an sg13_hv transmission gate and to VSS by an sg13_hv NMOS; drawn, 174 um x 329 um |
-| gilrung_lshift | `netlist/gilrung_lshift.spice` | Cross-coupled level shifter from VDD_LV to VDD with three gate lines per leg, each gated by a sense of the other, so the two switches of a leg never conduct together |
-| gilrung_bias | `netlist/gilrung_bias.spice` | Beta-multiplier reference, 5 uA per unit, with a start-up leg |
-| gilrung_buffer | `netlist/gilrung_buffer.spice` | Two-stage Miller buffer, PMOS input, unity gain |
-| gilrung_testmux | `netlist/gilrung_testmux.spice` | Transmission gate and rppd from out to the pad, 4 to 7 kohm |
-| gilrung_seq | `rtl/gilrung_seq.sv`, `flow/` | Code mux and test-mode sequencer on sg13g2_stdcell, through the kit's OpenROAD flow |
+| gilrung_lshift | `netlist/gilrung_lshift.spice` | Cross-coupled level shifter from VDD_LV to VDD with three gate lines per leg, each gated by a sense of the other, so the two switches of a leg never conduct together; a reset NMOS puts its latch on the off side while VDD_LV is absent, and an enable holds the down line low; eleven are placed (eight code bits, two test channels, power-down) |
+| gilrung_bias | `netlist/gilrung_bias.spice` | Beta-multiplier reference, 5 uA per unit, with a start-up leg; in sleep vbp is clamped to VDD, gate and the start-up sense node to VSS, and a series PMOS cuts the trickle |
+| gilrung_buffer | `netlist/gilrung_buffer.spice` | Two-stage Miller buffer, PMOS input, unity gain; two NMOS clamps hold its first stage and out at VSS in sleep |
+| gilrung_power | `netlist/gilrung_power.spice` | Logic-supply detector (hv NMOS on VDD_LV against a long PMOS load, lifted by 1 pF of cap_cmim on a fast VDD ramp) giving lv_low, and sleep, which is the power-down shifter's output or lv_low |
+| gilrung_testmux | `netlist/gilrung_testmux.spice` | Output channel (transmission gate from out) and ladder tap channel (hv NMOS from vdac) joined ahead of one rppd to the pad, 4 to 7 kohm |
+| gilrung_seq | `rtl/gilrung_seq.sv`, `flow/` | Code mux, test-mode sequencer and mode enables on sg13g2_stdcell, through the kit's OpenROAD flow |
 
 The ladder's units form one row with two dummies at each end. The two units of
 every leg sit mirror-symmetric about the centre, with bits 7 and 6 nearest it,
@@ -53,7 +60,78 @@ drawn by `make layout-png`.
 
 ![Drawn ladder](doc/ladder_layout.png)
 
-## 2 Results
+## 2 Pins
+
+The macro has the pins below. Every analog pin is referred to VSS, and every
+logic input must be driven from VDD_LV.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| vdd | supply | 2.7 to 3.6 V | Analog supply |
+| vdd_lv | supply | 1.08 to 1.32 V | Logic supply, sequencer and level-shifter inputs |
+| vss | ground | | Ground and substrate |
+| vref | input | 1.2 V | Ladder reference, through 10 ohm from the board |
+| code[7:0] | input | VDD_LV | DAC code, code[7] is the MSB |
+| test_en | input | VDD_LV | Test mode, code from the sequencer and a channel to the pad |
+| test_sel | input | VDD_LV | Test channel, low for out and high for vdac on the pad |
+| pd | input | VDD_LV | Power-down, active high |
+| test_clk | input | VDD_LV | Tester clock, one code step per rising edge |
+| rst_n | input | VDD_LV | Asynchronous reset of the sequencer, active low |
+| done | output | VDD_LV | Test sequence finished |
+| out | output | analog | Buffered output into 10 pF |
+| pad | inout | analog | Test pad, read into 10 Mohm and 20 pF |
+
+## 3 Modes
+
+The mode follows from test_en, test_sel and pd as the table below gives.
+The code of the test modes steps once on every rising edge of test_clk
+(Gilrung test-mode sequence, section 2).
+
+| test_en | test_sel | pd | Code to the ladder | out | pad |
+|---|---|---|---|---|---|
+| low | any | low | code[7:0] | code times VREF/256 | both channels off |
+| high | low | low | sequencer | code times VREF/256 | out through the output channel |
+| high | high | low | sequencer | code times VREF/256 | vdac through the tap channel |
+| any | any | high | 0, sequence cleared | held at VSS | both channels off |
+
+In test mode with test_sel high the tester's 10 Mohm loads the ladder's
+Thevenin resistance, which is one unit R at every code. Every code is then
+scaled by the same factor (about 0.4 LSB low at code 255), so the DNL read on
+the pad is the ladder's own at every code, the codes below 48 included
+(Gilrung design notes, section 3.2). The tap channel is one hv NMOS with its
+gate at VDD, which passes the whole ladder range, since a PMOS there would
+carry VREF into an unpowered VDD (Gilrung design notes, section 8.2).
+
+pd reaches the VDD domain through its own level shifter, as asleep.
+gilrung_power turns asleep or lv_low into sleep and its complement sleep_b.
+The state of each block in power-down is given below.
+
+| Block | State in power-down | How |
+|---|---|---|
+| gilrung_seq | q at 0, sequence and done cleared, both channel enables low, awake low | pd gates the RTL |
+| gilrung_lshift, code bits | up switches off and down lines held low, so both switches of every leg are off | q at 0, enable on sleep_b |
+| gilrung_lshift, test channels | both channels off | out_en and tap_en low |
+| gilrung_lshift, power-down | asleep high | awake low |
+| gilrung_power | sleep high, sleep_b low, detector load on | asleep high |
+| gilrung_ladder | every switch and the termination switch off, so VREF carries leakage only | gate lines from the shifters, termination gate on sleep_b |
+| gilrung_bias | vbp at VDD, gate at VSS, the start-up kick held off, the trickle cut | three sleep clamps and a series PMOS |
+| gilrung_buffer | tail and source off through vbp, first stage and out at VSS | two hv NMOS clamps |
+| gilrung_testmux | both channels off | the channel shifters |
+
+The supplies may come up in any order. While VDD_LV is below the detector's
+threshold (0.5 to 0.9 V at every corner) lv_low is high. It resets every code
+latch and both channel latches to their off side, presets the power-down
+latch to asleep, and so puts the macro into the power-down state above,
+whatever code the logic would give. Once VDD_LV is up, the reset is off and
+the latches follow their inputs. VREF may come up first and then draws
+leakage only. The rows supply_order_vref, supply_order_out and
+supply_order_current hold these cases (section 4).
+
+On pd falling the reference restarts through its start-up leg and the buffer
+slews to the code. The wake row reads the time from pd at the pin to out
+within 0.5 LSB of code 255.
+
+## 4 Results
 
 The table below gives the worst figure of each row over the corners tt
 (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, slow passives) and ff_hot (ff,
@@ -61,66 +139,77 @@ The table below gives the worst figure of each row over the corners tt
 that each row names. Every whole-DAC figure simulates the ladder's merged
 extraction (capacitance only, parallel fingers merged) with the level
 shifters, bias, buffer and test mux as transistor schematics, and the logic
-in the form that section 5 gives for its bench. signoff prints such rows as
+in the form that section 7 gives for its bench. signoff prints such rows as
 "met on the schematic", because part of the circuit is still schematic. The
-loop and startup rows simulate only schematic blocks. All figures were made
-by one `.ci/run` from a clean clone with an empty HOME on 2026-12-25 at
-revision 693e7fa, which ended with SIGNOFF PASS for both configurations. The
-typical column is from the same run. The `.ci/run` of revision bd7beeb
-(section 3), with the benches' new solver settings, dc sweep and pad step,
-printed the same worst figure for every row, to the digits given here; each
-row's worst was compared with its table.
+loop and startup rows simulate only schematic blocks, and the power rows
+the detector alone. All figures, the typical column included, were made by
+one `.ci/run` from a clean clone with an empty HOME on 2026-12-26 at revision
+f39be92 (section 5), which ended with SIGNOFF PASS for the ladder's configuration and SIGNOFF FAIL for the whole DAC's.
 
 | Row | Limit | Typical | Worst | Where | Circuit | Status |
 |---|---|---|---|---|---|---|
 | dnl (ladder output, -40 and 125 C) | at most 0.5 LSB | 0.046 LSB | 0.051 LSB | ff_hot, -40 C | extracted ladder, logic stand-in | met |
-| dnl_mismatch (30 samples per corner) | at most 0.5 LSB | 0.213 LSB | 0.217 LSB | ss_cold, sample 15 | extracted ladder, logic stand-in | met |
+| dnl_mismatch (30 samples per corner) | at most 0.5 LSB | 0.202 LSB | 0.207 LSB | ss_cold, sample 28 | extracted ladder, logic stand-in | met |
 | dnl_tight (stretch) | at most 0.25 LSB | 0.046 LSB | 0.051 LSB | ff_hot, -40 C | extracted ladder, logic stand-in | met |
-| dnl_tight_mismatch (stretch) | at most 0.25 LSB | 0.213 LSB | 0.217 LSB | ss_cold, sample 15 | extracted ladder, logic stand-in | met |
+| dnl_tight_mismatch (stretch) | at most 0.25 LSB | 0.202 LSB | 0.207 LSB | ss_cold, sample 28 | extracted ladder, logic stand-in | met |
 | inl (out, codes 48 to 255) | at most 1 LSB | 0.083 LSB | 0.090 LSB | ff_hot, -40 C | extracted ladder, logic stand-in | met |
-| offset (code 48, 30 samples per corner) | -15 to 15 mV | -4.44 to 3.27 mV | -5.02 mV | ff_hot, sample 12 | extracted ladder, logic stand-in | met |
+| offset (code 48, 30 samples per corner) | -15 to 15 mV | -3.99 mV | -4.59 mV | ff_hot, sample 21 | extracted ladder, logic stand-in | met |
 | settle (48 to 255, 10 pF) | at most 1.5 us | 0.380 us | 0.532 us | ss_cold | extracted ladder, logic in transistors | met |
 | pm (10 pF) | at least 55 deg | 79.4 deg | 77.6 deg | ff_hot | schematic | met |
-| startup (1 us and 1 ms ramps) | at most 20 us | 2.49 us | 2.49 us | tt, 1 us ramp | schematic | met |
+| startup (1 us and 1 ms ramps) | at most 20 us | 2.70 us | 2.70 us | tt, 1 us ramp | schematic | met |
 | pad (code 255 from the sequencer, 125 C) | at most 0.25 LSB | 0.134 LSB | 0.159 LSB | ss_cold, 125 C | extracted ladder, logic in d_cosim | met |
-| current (code 128) | at most 250 uA | 140.4 uA | | tt only | extracted ladder, logic in transistors | met |
+| current (code 128) | at most 250 uA | 140.4 uA |  | tt only | extracted ladder, logic in transistors | met |
 | psrr (stretch, 100 kHz) | at least 40 dB | 77.2 dB | 77.0 dB | ff_hot | extracted ladder, logic in transistors | met |
-| function_tt | at most 15 mV | 0.71 mV | | tt only | extracted ladder, logic in transistors | met |
+| function_tt | at most 15 mV | 0.71 mV |  | tt only | extracted ladder, logic in transistors | met |
 | function | at most 15 mV | 0.71 mV | 1.01 mV | ff_hot | extracted ladder, logic in transistors | met |
 | model_inl (largest per-code INL difference, codes 48 to 255) | at most 0.2 LSB | 0.0062 LSB | 0.0433 LSB | ff_hot | model against extracted ladder, logic in transistors | met |
-| seq_bench (failures) | 0 | 0 | 0 | | model, RTL in d_cosim | met |
-| seq_reset (unknown output bits) | 0 | 0 | 0 | | Icarus | met |
-| seq_setup (slow and fast, 5 % derate) | at least 0 ns | | 19.275 ns | slow | routed sequencer | met |
-| seq_hold (slow and fast, 5 % derate) | at least 0 ns | | 0.131 ns | fast | routed sequencer | met |
-| seq_route (routing, antenna and kit DRC) | 0 | | 0 | | routed sequencer | met |
-| lshift_toggle (own, 3.6 V, 1.08 V, -40 C) | at most 20 ns | 5.59 ns | 6.43 ns | ss_cold | schematic, extracted ladder as load | met |
-| pm_test (own, test path and pad) | at least 45 deg | 78.9 deg | 77.5 deg | ff_hot | schematic | met |
+| seq_bench (failures) | 0 | 0 | 0 |  | model, RTL in d_cosim | met |
+| seq_reset (unknown output bits) | 0 | 0 | 0 |  | Icarus | met |
+| seq_setup (slow and fast, 5 % derate) | at least 0 ns |  | 19.19 ns | slow | routed sequencer | met |
+| seq_hold (slow and fast, 5 % derate) | at least 0 ns |  | 0.128 ns | fast | routed sequencer | met |
+| seq_route (routing, antenna and kit DRC) | 0 |  | 0 |  | routed sequencer | met |
+| lshift_toggle (own, 3.6 V, 1.08 V, -40 C) | at most 20 ns | 5.65 ns | 6.50 ns | ss_cold | schematic, extracted ladder as load | met |
+| pm_test (own, test path and pad) | at least 45 deg | 78.8 deg | 77.5 deg | ff_hot | schematic | met |
 | dnl_logic (own, ladder output) | at most 0.5 LSB | 0.045 LSB | 0.048 LSB | ff_hot | extracted ladder, logic in transistors | met |
 | inl_logic (own, out) | at most 1 LSB | 0.082 LSB | 0.082 LSB | tt | extracted ladder, logic in transistors | met |
-| vref_dip (own, VREF pin either way, 48 to 255 and 127 to 128) | at most 60 mV | 24.4 mV | 24.4 mV | tt, 127 to 128 | extracted ladder, logic in transistors | met |
-| switch_overlap (own, current through both switches of a leg) | at most 10 uA | 0.0016 uA | 0.61 uA | ff_hot | extracted ladder, logic in transistors | met |
-| supply_order_vref (own, VREF current with VDD and VDD_LV at 0 V) | at most 1 uA | 45 pA | 75 nA | ff_hot | extracted ladder, logic in transistors | met |
+| vref_dip (own, VREF pin either way, 48 to 255 and 127 to 128) | at most 60 mV | 24.5 mV | 24.5 mV | tt | extracted ladder, logic in transistors | met |
+| switch_overlap (own, current through both switches of a leg) | at most 10 uA | 0.0015 uA | 0.60 uA | ff_hot | extracted ladder, logic in transistors | met |
+| supply_order_vref (own, VREF current with VDD and VDD_LV at 0 V) | at most 1 uA | 46 pA | 75 nA | ff_hot | extracted ladder, logic in transistors | met |
+| supply_order_out (own, largest out over each of three supply sequences) | at most 10 mV | 5.71 mV | 8.80 mV | ff_hot, 1 ms VDD ramp | extracted ladder, logic in transistors | met |
+| supply_order_current (own, largest VREF current drawn over each sequence) | at most 1 uA | 0.651 uA | 1.004 uA | ss_cold, 1 us VDD ramp | extracted ladder, logic in transistors | missed, listed |
+| pd_current (own, VDD plus VREF current in power-down) | at most 1 uA | 0.079 uA | 0.158 uA | ff_hot | extracted ladder, logic in transistors | met |
+| pd_current_hot (own, the same at 125 C) | at most 1 uA | 0.086 uA | 0.158 uA | ff_hot | extracted ladder, logic in transistors | met |
+| pd_out (own, out in power-down, 10 pF) | at most 10 mV | 0.00002 mV | 0.00047 mV | ff_hot | extracted ladder, logic in transistors | met |
+| wake (own, pd falling to out within 0.5 LSB, code 255) | at most 5 us | 0.225 us | 0.239 us | ss_cold | extracted ladder, logic in transistors | met |
+| tap (own, pad against vdac through the tap, code 255, 125 C) | at most 0.25 LSB | 0.134 LSB | 0.159 LSB | ss_cold | extracted ladder, logic stand-in | met |
+| power_detect (own, lv_low from VDD = 1 V, 1 us and 1 ms ramps) | at least 90 % | 99.86 % | 99.84 % | ss_cold, 1 us ramp | detector schematic | met |
+| power_threshold (own, VDD_LV that releases lv_low) | 0.5 to 0.9 V | 0.742 V | 0.606 and 0.809 V | ff_hot and ss_cold | detector schematic | met |
+| power_release (own, lv_low with VDD_LV up, 3.6 V, 1.08 V, -40 C) | at most 10 mV | 0.0000003 mV | 0.0000075 mV | ff_hot | detector schematic | met |
 
 The DNL, INL, pad and function figures are the largest absolute values over
 their codes. The dc bench also prints the signed worst and its code, the
-largest distance of any gate line (u, ub, d) from its rail (6.4 uV, ff_hot
-sample 23), and vds minus vdsat of the buffer's tail, input, driver and
-source at codes 48 and 255 (least 0.587 V, 0.110 V, 0.078 V and 1.31 V).
+largest distance of any gate line (u, ub, d) from its rail (6.1 uV, ff_hot
+sample 17), and vds minus vdsat of the buffer's tail, input, driver and
+source at codes 48 and 255 (least 0.579 V, 0.110 V, 0.074 V and 1.31 V).
 The settle bench prints the charge that VREF delivers on each step beyond
-the ladder's new static current (0.27 to 2.62 pC on 48 to 255, 0.97 to
+the ladder's new static current (0.27 to 2.62 pC on 48 to 255, 0.98 to
 3.27 pC on 127 to 128) and the glitch impulse at out on the 127 to 128 step,
-the area outside the band between the two code levels (0.84 nV s at tt,
-1.21 nV s at ff_hot, with a peak of 28 mV). The switching bench prints the
+the area outside the band between the two code levels (0.87 nV s at tt,
+1.26 nV s at ff_hot, with a peak of 29 mV). The switching bench prints the
 charge through both switches of a leg in the 50 ns after a code edge
-(0.83 fC at ff_hot), and the supply_order bench prints out as its largest
-value while VDD rises with VDD_LV at 0 V (674 mV at ss_cold, since the
-latches then keep their power-up states).
+(0.83 fC at ff_hot). The supply_order bench prints the current returned
+into VREF, which rises to 48.4 uA at tt on the 1 us VDD ramp as the up
+switches turn off and give back their channel charge, and which no row
+holds. The powerdown bench prints the VDD_LV current in power-down beside
+pd_current (0.012 uA at tt, 2.10 uA at ff_hot), and the tap bench the gain
+of the tester load at code 255 (-0.36 to -0.44 LSB).
 
 The fixed seeds of the mismatch rows draw one value for every device in the
 netlist, so the set of samples changes whenever devices are added or taken
 out. The schematic ladder's set had its worst DNL at 0.279 LSB (tt, sample
-1), the flat extraction's 0.183 and 0.199 LSB, and the merged extraction with
-the new level shifter reads 0.217 LSB (ss_cold, sample 15). The ladder's
+1), the flat extraction's 0.183 and 0.199 LSB, the merged extraction with
+the level shifter of three gate lines 0.217 LSB (ss_cold, sample 15), and
+the macro with power-down and the tap reads 0.207 LSB (ss_cold, sample 28). The ladder's
 resistors did not change between them. The ladder bench's 300 samples at tt
 give a standard deviation of 0.073 LSB at code 128 (Gilrung design notes,
 section 1.6).
@@ -141,17 +230,20 @@ rails. The other rows come from the drawn shapes, measured once, by
 | ports_labelled (own) | 0 | | 0 | | met |
 | Wide-metal spacing margins (own, M1.e to M5.f, TM2.bR) | at least 0 um | | 0.30 um | M4.f and M5.f | met |
 
-Five planted faults were caught in the same run, each a patch applied to a
-copy. With the start-up leg left open the 1 ms ramp reads 48.2 us at
-ss_cold, with the Miller capacitor at four times its area the settling time
-reads 2.04 us at ss_cold, with the latch pull-downs sized at typical supplies
-the level shifter takes 28.6 ns at ss_cold, with the turn of the sequencer
-holding 255 for a second edge the sequencer bench counts 261 failures, and
-with the TopMetal1 link tracks at their minimum width the leg spread reads
-2.26 ohm. The Miller fault also moves the model's fitted slew rate from
-3.23 to 0.92 V/us at tt (Gilrung behavioural model, section 6).
+Seven planted faults were run in the same `.ci/run`, each a patch applied
+to a copy, and five were caught. With the start-up leg left open, with the
+Miller capacitor at four times its area, with the latch pull-downs sized at
+typical supplies and with the turn of the sequencer holding 255 for a second
+edge, the rows startup, settle, lshift_toggle and seq_bench failed, and with
+the TopMetal1 link tracks at their minimum width leg_spread failed in the
+ladder's configuration. Their figures stood in that run's report, which a
+later partial run overwrote, so they are not repeated here. pd_kick_unclamped
+was not caught and is listed, and trickle_cut_inverted was not counted as
+caught (section 6). The Miller fault also moves
+the model's fitted slew rate from 3.23 to 0.92 V/us at tt (Gilrung
+behavioural model, section 6).
 
-## 3 Use
+## 5 Use
 
 On a fresh machine with the tools below, two commands do all the set-up
 that they need:
@@ -187,7 +279,8 @@ project's own and do not enter the verdict.
 | `make sim` | Builds what the benches need and runs every whole-DAC bench at the typical corner without mismatch samples, `JOBS` at a time (default: the core count) |
 | `make check` | Continuous integration: the layout and its merged extraction, model, synthesis and flow, `signoff run` of `signoff/gilrung_ladder.toml` and `signoff/gilrung.toml`, the pending list, the cost table and the pytest cases |
 | `make cost` | Prints, for each bench and for the planted faults, the runs, single-thread minutes, longest run, rows kept (accepted timepoints or sweep points) and fallbacks to gmin stepping, read from the run folders under `build/signoff` that the last sign-off run left (`gilrung/cost.py`); fails on a missing or unreadable log |
-| `make crossings` | Runs each block's benches at the crossings of the specification's ranges, outside CI, into `doc/crossings.rst` |
+| `make crossings` | Runs each block's benches at the crossings of the specification's ranges, and the power-down bench at ss_cold and ff_hot, outside CI, into `doc/crossings.rst` |
+| `make tap-sweep` | Runs every code at tt with the tap channel off and on and compares the DNL read on the pad with the ladder's (`sweeps/tap_sweep.py`), outside CI |
 | `make termination` | Sweeps the termination-leg correction on the ladder schematic, outside CI |
 | `make mismatch` | Runs 300 fixed-seed mismatch samples of the ladder bench at tt and summarises their DNL (`sweeps/mismatch.py`), outside CI |
 
@@ -232,25 +325,24 @@ schematic.
 
 ### Run time
 
-`.ci/run` from a clean clone of revision bd7beeb with an empty HOME, on this
-8-core machine on 2026-12-25, ended with SIGNOFF PASS for both
-configurations and all 284 pytest cases passed, in 19.3 minutes of wall
-time, with 105.2 single-thread minutes of simulation by `make cost`. CI's
-aim is 30 minutes on 8 cores and 120 single-thread minutes, so that 2 cores
-also end within CI's 120 minutes. `make sim` from a fresh clone of
-revision d8e5752 with an empty HOME took 8.3 minutes at its default of 8
-jobs, with three simulations of `make crossings` sharing the machine, and
-met its 19 rows; the pad bench's one run set its time. The host of this
-machine took a large share of its CPU time during the day's runs (about
-half, as steal time in `vmstat`), so the same work may run faster elsewhere.
-A second `.ci/run` from a clean clone of revision 36670d1 (a change to
-`make cost` and to how `make check` calls it) with an empty HOME on the same
-day also ended with SIGNOFF PASS for both configurations and 284 passed
-tests, but took 25.1 minutes and 145.2 single-thread minutes for the same
-866,842 rows kept and 389 fallbacks (dc 73.3, pad 28.4, model 14.0
-minutes; the longest dc run 88 s, the longest pad run 602 s). The single-
-thread aim of 120 minutes is therefore met in one run and missed in the
-other, and stays listed as ci_time.
+`.ci/run` from a clean clone of revision f39be92 with an empty HOME, on this
+8-core machine on 2026-12-26, ended with SIGNOFF PASS for the ladder's
+configuration and SIGNOFF FAIL for the whole DAC's, whose faults check alone
+failed (section 6). All 340 pytest cases passed. It took 77.4 minutes of
+wall time and 453.3 single-thread minutes of simulation by `make cost`. CI's aim of 30 minutes on
+8 cores and 120 single-thread minutes is missed by far, and stays listed as
+ci_time. Three causes were seen and only two were measured. The machine ran
+the pad bench of revision 56d8c04, from before the power-down work, about
+twice as slowly as it did for the `.ci/run` of revision bd7beeb, which took
+19.3 minutes. The three level shifters for the test channels and power-down
+took the macro from 317 to 434 MOS devices, which made each pad run 34 %
+longer for the same timepoints (Gilrung design notes, section 8.6). The dc
+and model benches, which solve operating points, took 248.2 and 51.1
+single-thread minutes against 52.7 and 10.1, with 456 and 332 gmin
+fallbacks against 195 and 154, which the first two causes do not explain.
+The new circuit's operating points were not examined. The runs of `make
+crossings` ended before this `.ci/run` started, so nothing else shared the
+machine.
 
 The table below is `make cost` as that `.ci/run` printed it, with the short
 benches added up. A run's minutes are the time from its command file to the
@@ -260,48 +352,71 @@ point, and each cold start of the dc bench, counts as one gmin fallback.
 
 | Configuration | Bench | Runs | Minutes | Longest (s) | Longest run | Rows kept | Gmin fallbacks |
 |---|---|---|---|---|---|---|---|
-| gilrung | pad | 3 | 20.3 | 418 | ff_hot, 125 C | 184232 | 2 |
-| gilrung | dc | 96 | 52.7 | 66 | ss_cold, sample 7 | 297282 | 195 |
-| gilrung | model | 3 | 10.1 | 252 | ss_cold | 14880 | 154 |
-| gilrung | settle | 3 | 4.0 | 82 | ff_hot | 16760 | 3 |
-| gilrung | function | 3 | 3.1 | 63 | ff_hot | 9567 | 3 |
-| gilrung | switching | 3 | 2.8 | 62 | ss_cold | 8821 | 3 |
-| gilrung | sequencer | 1 | 2.3 | 137 | tt | 107809 | 1 |
-| gilrung | supply_order | 3 | 2.0 | 66 | ss_cold | 5105 | 0 |
-| gilrung | psrr, current, lshift, startup, loop, flow | 17 | 1.0 | 19 | current, tt | 43931 | 17 |
-| gilrung | faults (four planted faults) | 13 | 5.9 | 139 | seq_turn_repeat, sequencer | 166209 | 11 |
-| gilrung_ladder | ladder, layout_rules | 7 | 0.8 | 35 | layout_rules | 12246 | 0 |
-| gilrung_ladder | faults (one planted fault) | 1 | 0.3 | 16 | link_track_narrow | none | 0 |
-| all | | 153 | 105.2 | 418 | pad, ff_hot, 125 C | 866842 | 389 |
+| gilrung | current | 1 | 0.7 | 39 | current/tt | 1010 | 1 |
+| gilrung | dc | 96 | 248.2 | 295 | dc/ss_cold_sample_21 | 297282 | 456 |
+| gilrung | flow | 1 | 0.0 | 0 | flow/tt | none | 0 |
+| gilrung | function | 3 | 6.6 | 133 | function/ss_cold | 9130 | 3 |
+| gilrung | loop | 3 | 0.1 | 2 | loop/ss_cold | 966 | 6 |
+| gilrung | lshift | 3 | 0.4 | 10 | lshift/ff_hot_temp_-40_vdd_3.6_vdd_lv_1.08 | 19670 | 0 |
+| gilrung | model | 3 | 51.1 | 1488 | model/ss_cold | 14880 | 332 |
+| gilrung | pad | 3 | 67.7 | 1403 | pad/ff_hot_temp_125 | 184825 | 3 |
+| gilrung | power | 12 | 0.6 | 3 | power/ss_cold_tramp_1u | 62656 | 0 |
+| gilrung | powerdown | 6 | 7.9 | 82 | powerdown/ss_cold | 14283 | 6 |
+| gilrung | psrr | 3 | 1.1 | 24 | psrr/tt | 246 | 6 |
+| gilrung | sequencer | 1 | 5.3 | 317 | sequencer/tt | 110943 | 1 |
+| gilrung | settle | 3 | 8.0 | 164 | settle/tt | 16659 | 3 |
+| gilrung | startup | 6 | 0.2 | 4 | startup/ff_hot_tramp_1u | 22027 | 4 |
+| gilrung | supply_order | 12 | 17.6 | 213 | supply_order/ss_cold_sequence_3 | 19151 | 0 |
+| gilrung | switching | 3 | 6.2 | 126 | switching/tt | 8421 | 3 |
+| gilrung | tap | 3 | 0.7 | 15 | tap/ss_cold_temp_125 | 2341 | 3 |
+| gilrung | faults | 19 | 28.7 | 300 | seq_turn_repeat/run/sequencer/tt | 183363 | 15 |
+| gilrung_ladder | ladder | 6 | 0.4 | 6 | ladder/tt_temp_-40 | 12246 | 0 |
+| gilrung_ladder | layout_rules | 1 | 1.5 | 88 | layout_rules/tt | none | 0 |
+| gilrung_ladder | faults | 1 | 0.6 | 37 | link_track_narrow/run/layout_rules/tt | none | 0 |
+| all | all | 189 | 453.3 | 1488 | model/ss_cold | 980099 | 842 |
 
-Against the clean-clone `.ci/run` of revision 9d28736 (44.1 minutes, 242
-single-thread minutes, Gilrung architecture, section 9.8), the dc bench went
-from 134 to 52.7 minutes, the pad bench's longest run from 15.7 to 7.0
-minutes, and the ss_cold transients to about their tt time (Gilrung design
-notes, sections 4.10 to 4.12 and 7). The plan's budget of 40 minutes for
-the dc bench and 60 s for each of its runs is not met (52.7 minutes, and
-66 s for the longest run); it stays listed as dc_cost in `signoff/pending`.
+The plan's budget of 40 minutes for the dc bench and 60 s for each of its
+runs is not met (248.2 minutes, and 295 s for the longest run);
+it stays listed as dc_cost in `signoff/pending`.
 
-## 4 Status
+## 6 Status
 
 Every row of the specification is built and met at every corner, with the
 ladder extracted from its drawn layout, and the drawn ladder passes DRC, LVS
 and its own rows. The Verilog-A model agrees with the transistors at every
 corner, the sequencer passes its self-checking bench and its reset test in
 Icarus, and its flow routes with no violation and closes setup and hold at
-both corners. Each block's shortest benches were also run outside CI at the
-crossings of the specification's ranges on 2026-12-25, on the merged
-extracted ladder with the other blocks as schematics (Gilrung crossings,
-section 2), and again on the same day with the new dc sweep, solver
-settings and pad step, where every row was met at every crossing, the pad at ff, 2.7 V, 1.32 V,
-125 C included (0.13952 LSB). Each leg's two switches are driven through
-three gate lines so that they never conduct together (the switching bench
-reads at most 0.61 uA through both), VREF moves by at most 24.4 mV on a code
-step, and VREF may come up before VDD. Three items stand open in
-`signoff/pending`: the dc bench's stdcell stand-in for the sequencer
-(section 5), the dc bench's run time, which misses the plan's budget, and
-CI's single-thread time, met in one clean-clone run and missed in another
-(section 3).
+both corners. Power-down, the logic-supply detector and the ladder tap meet
+their own rows at every corner, except supply_order_current, whose VREF
+current on the 1 us VDD ramp at ss_cold peaks at 1.0037 uA against 1 uA
+for a few ns. That row is listed as missed, after four sizes of the pull-down
+that was tried against it (Gilrung design notes, section 8.5).
+
+The last full `.ci/run`, of revision f39be92, ended with SIGNOFF FAIL for the
+whole DAC in its faults check alone (section 5). The planted fault
+trickle_cut_inverted was then aimed at wake, and with it the powerdown bench
+gave no wake figure at tt and ss_cold, which signoff does not count as a
+catch. The fault is now aimed at startup. On a patched
+copy, `signoff sim signoff/gilrung.toml startup --corner tt,ss_cold,ff_hot`
+read 28.7 us at tt and 46.8 us at ss_cold on the 1 ms ramp against 20 us
+(2026-12-26), so the startup row fails with a figure. No full `.ci/run` of
+the revision that carries that change was made.
+
+Each block's shortest benches were run again outside CI at the crossings of
+the specification's ranges, with the power-down bench also at ss_cold and
+ff_hot (``make crossings`` of revision e841f65, 105 runs in 68.3 minutes,
+Gilrung crossings, section 2). Every row was met at every crossing except two
+rows of the supply order. On the 1 us VDD ramp at 3.6 V and -40 C the VREF
+current reads up to 1.357 uA (fs), the same pulse as at ss_cold. On the 1 ms
+ramp at ss, 2.7 V and 125 C with fast passives out is lifted to 11.54 mV by
+leakage near VDD = 0.2 V. Both are listed.
+
+`signoff/pending` also lists the dc bench's stdcell stand-in for the
+sequencer (section 7), the dc bench's run time against the plan's budget,
+CI's time (section 5), the planted fault pd_kick_unclamped, which the moved
+trickle cut no longer lets pd_current catch, the tap channel built as one
+NMOS (section 3), and the current returned into VREF on a VDD ramp, which
+the supply_order bench prints and no row holds.
 
 The datasheet is `doc/datasheet.rst`. The review findings and their coverage
 are in `doc/design_review.rst`, the design failures met so far in
@@ -309,7 +424,7 @@ are in `doc/design_review.rst`, the design failures met so far in
 transient in `doc/vref_transient.rst`, and the test-mode sequence in
 `doc/sequencer.rst`.
 
-## 5 Sequencer in the benches
+## 7 Sequencer in the benches
 
 The top netlist instantiates the code mux and sequencer `gilrung_seq` without
 defining it, and each bench includes one of its two forms. `make seq`
