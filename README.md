@@ -434,15 +434,17 @@ The d_cosim form, `benches/seq_cosim.spice`, runs the RTL in Icarus and drives
 each output through an sg13g2_buf_1 on VDD_LV. The table below gives the form
 that each bench runs.
 
-| Bench | Form | Test mode |
+| Bench | Form | Mode |
 |---|---|---|
-| settle, switching, current, psrr, function, model (its transistor sweep) | transistors (synthesised stdcells) | off: test_en and test_clk low, rst_n high |
-| dc | stand-in: one sg13g2_buf_1 per code bit, done held low (`benches/seq_code_path.spice`) | off |
-| supply_order | transistors, VDD_LV at 0 V | off |
+| settle, switching, current, psrr, function, model (its transistor sweep) | transistors (synthesised stdcells) | normal: test_en, test_sel, pd and test_clk low, rst_n high |
+| dc | stand-in: one sg13g2_nor2b_1 per code bit (code gated by pd), the channel enables and awake in stdcells, done held low (`benches/seq_code_path.spice`) | normal |
+| tap | the same stand-in, holding code 255 | test mode with test_sel high |
+| powerdown | transistors | normal at code 255, pd high from 2 to 22 us |
+| supply_order | transistors, every input tied to VDD_LV | VDD_LV at 0 V, or ramped last with pd high |
 | pad | d_cosim | from reset, 255 test_clk edges at 10 MHz |
-| sequencer | d_cosim around the Verilog-A model, and Icarus alone | full sequence, mode changes and reset |
+| sequencer | d_cosim around the Verilog-A model, and Icarus alone | full sequence, mode changes, power-down and reset |
 
-The loop, startup, lshift and ladder benches do not include the macro.
+The loop, startup, lshift, power and ladder benches do not include the macro.
 
 The dc bench does not run the synthesised netlist. With the merged ladder it
 still made each of the bench's 96 operating-point sweeps four to ten times
@@ -450,7 +452,9 @@ as long (485 s against 88 s at tt and -40 C), which would take CI past its
 120-minute limit, and d_cosim holds its outputs at their initial value
 through a DC sweep (Gilrung design notes, section 4.9). The stand-in keeps
 the path that test_en low leaves, with stdcell drive into every level
-shifter, and the records of both forms agreed within 0.3 uV. This stands
+shifter. The records of both forms agreed within 0.3 uV with the earlier
+stand-in of one sg13g2_buf_1 per bit, which the present one replaced when
+pd was added; the two were not compared again. This stands
 in `signoff/pending` as `dc_logic_form`. A pending key with a colon, such
 as `gilrung:spec:dnl`, cannot hold the dc rows open, because signoff fails a
 pending row under which nothing fails. The model bench sweeps the macro
