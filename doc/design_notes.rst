@@ -850,3 +850,16 @@ passes its first 1.5 us at every corner and at both crossings. The
 precharged stack also kicks the loop at once, so wake fell from 1.93 to
 0.22 us at tt and from 1.07 to 0.24 us at ss_cold (``signoff sim`` of the
 powerdown bench on 2026-12-25).
+
+8.8 More gmin fallbacks in the operating-point benches
+------------------------------------------------------
+In the ``.ci/run`` of revision f39be92 the dc and model benches fell back to
+gmin stepping 456 and 332 times, against 195 and 154 before the power-down
+work, and took about five times as long. A dc run at tt with
+``signoff sim signoff/gilrung.toml dc --corner tt --samples 0`` on
+2026-12-26 fell back 12 times at -40 C and 4 times at 125 C, and its first
+solve reported a singular matrix at an internal node of a ladder resistor.
+In sleep both switches of every leg and the termination switch are off, so
+the ladder's nodes then have no DC path, and a solve whose iterates pass
+through that state is ill-conditioned. This is what was seen; no change was
+tried, and the cost stays listed as ci_time and dc_cost.
