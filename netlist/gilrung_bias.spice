@@ -37,7 +37,7 @@ xtrickle1    trickle1  gate  vdd       vdd  sg13_hv_pmos w=0.4u l=100u
 xtrickle2    trickle2  gate  trickle1  vdd  sg13_hv_pmos w=0.4u l=100u
 xtrickle3    trickle3  gate  trickle2  vdd  sg13_hv_pmos w=0.4u l=100u
 xtrickle4    trickle4  gate  trickle3  vdd  sg13_hv_pmos w=0.4u l=100u
-* Cuts the trickle in sleep, far wider than the stack so it adds no drop.
+* Cuts the trickle in sleep. It drops about a threshold, from the stack's headroom.
 * It sits at the sense end, so that the stack rests at VDD through its
 * own channels in sleep. At the VDD end it left the stack nodes floating,
 * and at ff_hot one sat at -2.3 V when the pad bench woke the macro.
