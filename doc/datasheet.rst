@@ -473,6 +473,8 @@ settles within about 1.4 us.
 
 The mode follows from ``test_en``, ``test_sel`` and ``pd`` as the table below
 gives.
+The figures of this section come from the ``.ci/run`` of section 9, except
+the tap sweep, whose run is named beside it.
 
 =======  ========  ====  ===================  ===================  ================================
 test_en  test_sel  pd    Code to the ladder   out                  pad

@@ -96,7 +96,8 @@ The code of the test modes steps once on every rising edge of test_clk
 
 In test mode with test_sel high the tester's 10 Mohm loads the ladder's
 Thevenin resistance, which is one unit R at every code. Every code is then
-scaled by the same factor (about 0.4 LSB low at code 255), so the DNL read on
+scaled by the same factor (0.40 LSB low at code 255 at tt in the `.ci/run` of
+section 5), so the DNL read on
 the pad is the ladder's own at every code, the codes below 48 included
 (Gilrung design notes, section 3.2). The tap channel is one hv NMOS with its
 gate at VDD, which passes the whole ladder range, since a PMOS there would
