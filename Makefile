@@ -15,29 +15,40 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 all: check
 
 # ----------------------------------------------------------------------------
-# Ladder layout
+# Drawn blocks
 # ----------------------------------------------------------------------------
-# The GDS is rebuilt every time, because a patched copy of the script must
+# Each block in DRAWN has its script layout/BLOCK.py and its configuration
+# signoff/gilrung_BLOCK.toml. The ladder comes first, because the other
+# configurations simulate its merged netlist.
+DRAWN := ladder
+
+# The GDS is rebuilt every time, because a patched copy of a script must
 # never meet a GDS drawn from the clean one.
 layout:
-	$(KLAYOUT) -zz -r layout/ladder.py
+	@for block in $(DRAWN); do \
+	  echo "$(KLAYOUT) -zz -r layout/$$block.py"; \
+	  $(KLAYOUT) -zz -r layout/$$block.py || exit 1; \
+	done
 
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/plot_layout.py build/gds/gilrung_ladder.gds doc/ladder_layout.png
 
 # ----------------------------------------------------------------------------
-# Ladder extraction
+# Extraction
 # ----------------------------------------------------------------------------
-# Magic's flat netlist keeps every switch finger as a device. The merge writes
-# each group of parallel fingers as one device of the kit's model, and both
-# configurations simulate that netlist. The old outputs are removed first, so
+# Magic's flat netlist keeps every finger as a device. The merge writes each
+# group of parallel fingers as one device of the kit's model, and every
+# configuration simulates that netlist. The old outputs are removed first, so
 # that a failed step never leaves a netlist of an earlier layout behind.
-# -D merged= drops the ladder's extracted key for this one call, so that
+# -D merged= drops the block's extracted key for this one call, so that
 # signoff writes Magic's netlist and not the merged one.
 extract: layout
 	rm -rf build/flat build/merged
-	signoff extract -D merged= $(LADDER) gilrung_ladder --to build/flat
-	$(PYTHON) -m gilrung.merge_fingers build/flat/gilrung_ladder.spice -o build/merged/gilrung_ladder.spice
+	@for block in $(DRAWN); do \
+	  echo "signoff extract -D merged= signoff/gilrung_$$block.toml gilrung_$$block --to build/flat"; \
+	  signoff extract -D merged= signoff/gilrung_$$block.toml gilrung_$$block --to build/flat || exit 1; \
+	  $(PYTHON) -m gilrung.merge_fingers build/flat/gilrung_$$block.spice -o build/merged/gilrung_$$block.spice || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Datasheet curves
@@ -129,7 +140,8 @@ cost:
 # whatever the verdict, and the target then fails if the sign-off run did or
 # a run folder cannot be read.
 check: extract model seq flow
-	@status=0; signoff run $(LADDER) || status=$$?; \
+	@status=0; \
+	for block in $(DRAWN); do signoff run signoff/gilrung_$$block.toml || status=$$?; done; \
 	signoff run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== make cost"; $(MAKE) --no-print-directory cost || status=1; \
@@ -140,7 +152,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: extract model seq flow
-	signoff run $(LADDER)
+	for block in $(DRAWN); do signoff run signoff/gilrung_$$block.toml || exit 1; done
 	signoff run $(CONFIG)
 
 pending:
