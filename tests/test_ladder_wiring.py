@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_layout_rules.py    Known layouts for the own rule script
+# test_ladder_wiring.py    Known layouts for the ladder wiring figures
 # ----------------------------------------------------------------------------
 
 import subprocess
@@ -9,44 +9,14 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from gilrung import layout_rules as rules
+from drawn_sheet import DBU, Sheet
+from gilrung import kit_rules
+from gilrung import ladder_wiring as wiring
 
 ROOT = Path(__file__).resolve().parents[1]
-DBU = 0.001
 
 PORTS = (["vref", "vdac"] + [f"{line}{bit}" for line in ("u", "ub", "d") for bit in range(7, -1, -1)]
          + ["vdd", "vss"])
-
-LAYER = {
-    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "psd": (14, 0),
-    "salblock": (28, 0), "nwell": (31, 0), "extblock": (111, 0), "polyres": (128, 0),
-    "metal1": (8, 0), "metal1_text": (8, 25), "via1": (19, 0), "metal2": (10, 0), "metal2_text": (10, 25),
-    "metal3": (30, 0), "metal4": (50, 0), "metal5": (67, 0), "topmetal2": (134, 0),
-}
-
-
-# ----------------------------------------------------------------------------
-# Layout builders
-# ----------------------------------------------------------------------------
-
-class Sheet:
-    def __init__(self, cell_name=rules.CELL):
-        self.layout = db.Layout()
-        self.layout.dbu = DBU
-        self.top = self.layout.create_cell(cell_name)
-
-    def box(self, layer, left, bottom, right, top):
-        index = self.layout.layer(*LAYER[layer])
-        self.top.shapes(index).insert(db.DBox(left, bottom, right, top))
-
-    def label(self, layer, text, x, y):
-        index = self.layout.layer(*LAYER[layer])
-        self.top.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-
-    def write(self, path):
-        self.layout.write(str(path))
-        return path
-
 
 def rppd(sheet, left, bottom, right, top, vertical=True):
     """A unit drawn as the kit draws rppd: body on PolyRes, 1 um GatPoly heads,
@@ -78,7 +48,7 @@ def via_array(sheet, x, y, count=2, pitch=0.41):
 
 
 def build_ladder(path, mid_extra=None, node_width=None, mid_metal2=(), drop_labels=(),
-                 cell_name=rules.CELL, extra=None):
+                 cell_name=wiring.CELL, extra=None):
     """A small ladder in the shape of gilrung_ladder: node k at x = 20 (7 - k),
     series units along y = 0, each leg's two units stacked above its node and
     its switch above them, the termination leg at x = 160."""
@@ -144,14 +114,16 @@ def build_ladder(path, mid_extra=None, node_width=None, mid_metal2=(), drop_labe
     return sheet.write(path)
 
 
-def write_netlist(path, ports=PORTS, cell=rules.CELL):
-    path.write_text(f"* extracted {cell}\n.subckt {cell} {' '.join(ports[:10])}\n"
-                    f"+ {' '.join(ports[10:])}\nR1 vdac n6 15.6k\n.ends\n")
+def write_netlist(path):
+    nets = " ".join(wiring.LADDER_NETS)
+    path.write_text(f"* extracted {wiring.CELL}\n.subckt {wiring.CELL} {' '.join(PORTS)}\n"
+                    f"* nets {nets}\n.ends\n")
     return path
 
 
-def run_cli(gds, netlist):
-    done = subprocess.run([sys.executable, "-m", "gilrung.layout_rules", str(gds), "--netlist", str(netlist)],
+def run_cli(gds, netlist=None):
+    netlist = netlist or write_netlist(gds.parent / "ladder.spice")
+    done = subprocess.run([sys.executable, "-m", "gilrung.ladder_wiring", str(gds), "--netlist", str(netlist)],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
     figures = {}
     for line in done.stdout.splitlines():
@@ -163,11 +135,9 @@ def run_cli(gds, netlist):
 
 @pytest.fixture(scope="module")
 def clean(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("clean")
-    gds = build_ladder(folder / "ladder.gds")
-    netlist = write_netlist(folder / "ladder.spice")
-    done, figures = run_cli(gds, netlist)
-    return gds, netlist, done, figures
+    gds = build_ladder(tmp_path_factory.mktemp("clean") / "ladder.gds")
+    done, figures = run_cli(gds)
+    return gds, done, figures
 
 
 # ----------------------------------------------------------------------------
@@ -188,7 +158,7 @@ def region(*boxes_um):
 def test_metal1_strip_between_contact_bars():
     # 100 um by 1 um, bars 0.16 um at each end: exactly 99.68 squares
     metal = {"Metal1": region((0, 0, 100, 1))}
-    ohm = rules.net_resistance(metal, {}, terminal(0, 0, 0.16, 1), terminal(99.84, 0, 100, 1), DBU)
+    ohm = wiring.net_resistance(metal, {}, terminal(0, 0, 0.16, 1), terminal(99.84, 0, 100, 1), DBU)
     assert ohm == pytest.approx(0.135 * 99.68, rel=1e-6)
 
 
@@ -197,7 +167,7 @@ def test_metal2_strip_through_single_cuts():
     # cut centres; the pads under the cuts are whole terminals
     metal = {"Metal1": region((0, 0, 1, 1), (100, 0, 101, 1)), "Metal2": region((0, 0, 101, 1))}
     cuts = {"Via1": region((0.405, 0.405, 0.595, 0.595), (100.405, 0.405, 100.595, 0.595))}
-    ohm = rules.net_resistance(metal, cuts, terminal(0, 0, 1, 1), terminal(100, 0, 101, 1), DBU)
+    ohm = wiring.net_resistance(metal, cuts, terminal(0, 0, 1, 1), terminal(100, 0, 101, 1), DBU)
     assert ohm == pytest.approx(2 * 20.0 + 0.103 * 100.0, rel=0.01)
 
 
@@ -211,7 +181,7 @@ def test_metal2_strip_through_via_arrays():
                 x, y = centre - 0.41 + 0.41 * i, 1.0 - 0.41 + 0.41 * j
                 cuts += terminal(x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     metal = {"Metal1": region((0, 0, 2, 2), (200, 0, 202, 2)), "Metal2": region((0, 0, 202, 2))}
-    ohm = rules.net_resistance(metal, {"Via1": cuts}, terminal(0, 0, 2, 2), terminal(200, 0, 202, 2), DBU)
+    ohm = wiring.net_resistance(metal, {"Via1": cuts}, terminal(0, 0, 2, 2), terminal(200, 0, 202, 2), DBU)
     span = 0.82 + 0.19
     expected = 2 * 20.0 / 9 + 0.103 * (200.0 - 2 * span / 2 + 2 * span / 3) / 2
     assert ohm == pytest.approx(expected, rel=0.01)
@@ -221,15 +191,15 @@ def test_cut_with_no_metal_above_is_left_out_with_a_note():
     metal = {"Metal1": region((0, 0, 100, 1))}
     cuts = {"Via1": region((50.405, 0.405, 50.595, 0.595))}
     notes = []
-    ohm = rules.net_resistance(metal, cuts, terminal(0, 0, 0.16, 1), terminal(99.84, 0, 100, 1), DBU, notes=notes)
+    ohm = wiring.net_resistance(metal, cuts, terminal(0, 0, 0.16, 1), terminal(99.84, 0, 100, 1), DBU, notes=notes)
     assert ohm == pytest.approx(0.135 * 99.68, rel=1e-6)
     assert notes == [("Via1", "Metal2", pytest.approx(50.5), pytest.approx(0.5))]
 
 
 def test_open_net_fails():
     metal = {"Metal1": region((0, 0, 10, 1), (12, 0, 20, 1))}
-    with pytest.raises(rules.LayoutRuleError, match="not joined"):
-        rules.net_resistance(metal, {}, terminal(0, 0, 0.2, 1), terminal(19.8, 0, 20, 1), DBU)
+    with pytest.raises(kit_rules.LayoutRuleError, match="not joined"):
+        wiring.net_resistance(metal, {}, terminal(0, 0, 0.2, 1), terminal(19.8, 0, 20, 1), DBU)
 
 
 # ----------------------------------------------------------------------------
@@ -237,32 +207,28 @@ def test_open_net_fails():
 # ----------------------------------------------------------------------------
 
 def test_clean_ladder_prints_every_figure(clean):
-    _, _, done, figures = clean
+    _, done, figures = clean
     assert done.returncode == 0, done.stderr
-    names = ([f"leg_ohm_{leg}" for leg in rules.LEGS] + ["leg_spread_ohm", "link_max_ohm", "lu_distance_um",
-             "ports_unlabelled"] + [rule[0] for rule in rules.SPACING_RULES])
+    names = [f"leg_ohm_{leg}" for leg in wiring.LEGS] + ["leg_spread_ohm", "link_max_ohm"]
     assert sorted(figures) == sorted(names)
-    assert figures["ports_unlabelled"] == 0
 
     # legs 6 to 1 are drawn alike, and the termination's long n0 strip is the largest
     inner = [figures[f"leg_ohm_{bit}"] for bit in range(6, 0, -1)]
     assert max(inner) - min(inner) < 1e-3
-    legs = [figures[f"leg_ohm_{leg}"] for leg in rules.LEGS]
+    legs = [figures[f"leg_ohm_{leg}"] for leg in wiring.LEGS]
     assert figures["leg_spread_ohm"] == pytest.approx(figures["leg_ohm_term"] - min(legs), abs=2e-4)
 
 
-def test_clean_ladder_link_and_lu(clean):
-    _, _, _, figures = clean
+def test_clean_ladder_link(clean):
+    _, _, figures = clean
     # contact blocks 4.2 um apart on a 0.6 um Metal1 strip, so 7 squares
     assert figures["link_max_ohm"] == pytest.approx(0.135 * 4.2 / 0.6, rel=0.02)
-    # far corner of the 2 x 4 um switch from its tie is 3 um by 3 um away
-    assert figures["lu_distance_um"] == pytest.approx(3 * 2 ** 0.5, rel=0.01)
 
 
 def test_mid_net_in_metal2_known_answer(tmp_path):
     gds = build_ladder(tmp_path / "ladder.gds", mid_extra={"3": 100.0}, mid_metal2=("3",))
-    drawing = rules.read_drawing(gds)
-    _, parts, _ = rules.ladder_resistances(drawing, rules.trace_nets(drawing))
+    drawing = kit_rules.read_drawing(gds, wiring.CELL)
+    _, parts, _ = wiring.ladder_resistances(drawing, wiring.trace_nets(drawing))
     # 2 x 2 arrays 102 um apart on a 1 um strip, each 0.6 um long
     expected = 2 * 20.0 / 4 + 0.103 * (102.0 - 0.6 + 2 * 0.6 / 3) / 1.0
     assert parts["3"][1] == pytest.approx(expected, rel=0.01)
@@ -272,9 +238,9 @@ def test_mid_net_in_metal2_known_answer(tmp_path):
                                                       ({"6": 40.0, "1": 20.0}, "6", "1")])
 def test_leg_spread_finds_the_longest_leg_in_both_orders(tmp_path, extra, longest, shortest):
     gds = build_ladder(tmp_path / "ladder.gds", mid_extra=extra)
-    done, figures = run_cli(gds, write_netlist(tmp_path / "ladder.spice"))
+    done, figures = run_cli(gds)
     assert done.returncode == 0, done.stderr
-    legs = {leg: figures[f"leg_ohm_{leg}"] for leg in rules.LEGS}
+    legs = {leg: figures[f"leg_ohm_{leg}"] for leg in wiring.LEGS}
     assert max(legs, key=legs.get) == longest
     assert legs[longest] - legs[shortest] == pytest.approx(0.135 * 20.0 / 0.6, rel=0.01)
     assert figures["leg_spread_ohm"] == pytest.approx(0.135 * 40.0 / 0.6, rel=0.02)
@@ -285,7 +251,7 @@ def test_link_max_finds_the_narrowest_link_in_both_orders(tmp_path):
     found = []
     for order, widths in enumerate(({"n4": 0.2, "n2": 0.3}, {"n4": 0.3, "n2": 0.2})):
         gds = build_ladder(tmp_path / f"ladder{order}.gds", node_width=widths)
-        done, figures = run_cli(gds, write_netlist(tmp_path / "ladder.spice"))
+        done, figures = run_cli(gds)
         assert done.returncode == 0, done.stderr
         found.append(figures["link_max_ohm"])
     assert found[0] == pytest.approx(found[1], abs=2e-4)
@@ -294,33 +260,29 @@ def test_link_max_finds_the_narrowest_link_in_both_orders(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Link limit
+# ----------------------------------------------------------------------------
+
+def test_link_limit_is_at_the_msb_unit():
+    # the MSB transition moves by about 64 r / R LSB for r in the unit from vdac to n6
+    limit, position = wiring.link_limit_ohm()
+    assert position == 7
+    assert limit == pytest.approx(0.05 * wiring.UNIT_OHM / 64, rel=0.03)
+
+
+# ----------------------------------------------------------------------------
 # Bad inputs
 # ----------------------------------------------------------------------------
 
 def test_missing_gds_fails(tmp_path):
-    done, _ = run_cli(tmp_path / "none.gds", write_netlist(tmp_path / "ladder.spice"))
+    done, _ = run_cli(tmp_path / "none.gds")
     assert done.returncode != 0
     assert "no GDS" in done.stderr
 
 
-def test_garbled_gds_fails(tmp_path):
-    gds = tmp_path / "garbled.gds"
-    gds.write_bytes(b"\x00\x06\x00\x02\x00\x03" + bytes(range(256)) * 4)
-    done, _ = run_cli(gds, write_netlist(tmp_path / "ladder.spice"))
-    assert done.returncode != 0
-    assert "cannot read" in done.stderr
-
-
-def test_truncated_gds_fails(clean, tmp_path):
-    gds = tmp_path / "truncated.gds"
-    gds.write_bytes(clean[0].read_bytes()[:3000])
-    done, _ = run_cli(gds, clean[1])
-    assert done.returncode != 0
-
-
 def test_missing_top_cell_fails(tmp_path):
     gds = build_ladder(tmp_path / "other.gds", cell_name="other_ladder")
-    done, _ = run_cli(gds, write_netlist(tmp_path / "ladder.spice"))
+    done, _ = run_cli(gds)
     assert done.returncode != 0
     assert "no cell gilrung_ladder" in done.stderr
 
@@ -328,7 +290,7 @@ def test_missing_top_cell_fails(tmp_path):
 @pytest.mark.parametrize("label", ["mid4", "swterm", "n3"])
 def test_missing_label_fails(tmp_path, label):
     gds = build_ladder(tmp_path / "ladder.gds", drop_labels=(label,))
-    done, _ = run_cli(gds, write_netlist(tmp_path / "ladder.spice"))
+    done, _ = run_cli(gds)
     assert done.returncode != 0
     assert label in done.stderr
 
@@ -336,162 +298,24 @@ def test_missing_label_fails(tmp_path, label):
 def test_shorted_labels_fail(tmp_path):
     gds = build_ladder(tmp_path / "ladder.gds",
                        extra=lambda sheet: sheet.box("metal1", 19.7, 11.5, 20.3, 23.0))
-    done, _ = run_cli(gds, write_netlist(tmp_path / "ladder.spice"))
+    done, _ = run_cli(gds)
     assert done.returncode != 0
     assert "sit on one net" in done.stderr
 
 
-def test_missing_netlist_fails(clean, tmp_path):
-    done, _ = run_cli(clean[0], tmp_path / "none.spice")
-    assert done.returncode != 0
-
-
-def test_netlist_without_subckt_fails(clean, tmp_path):
-    netlist = tmp_path / "flat.spice"
-    netlist.write_text("* no subcircuit\nR1 a b 1k\n.end\n")
+def test_netlist_of_another_cell_fails(clean, tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text("* extracted\n.subckt gilrung_buffer inp inn out\n.ends\n")
     done, _ = run_cli(clean[0], netlist)
     assert done.returncode != 0
-    assert ".subckt" in done.stderr
+    assert ".subckt gilrung_ladder" in done.stderr
 
 
-# ----------------------------------------------------------------------------
-# Ports
-# ----------------------------------------------------------------------------
+def test_netlist_without_a_ladder_net_fails(clean, tmp_path):
+    netlist = tmp_path / "ladder.spice"
+    nets = " ".join(net for net in wiring.LADDER_NETS if net != "mid5")
+    netlist.write_text(f"* extracted\n.subckt gilrung_ladder {' '.join(PORTS)}\n* {nets}\n.ends\n")
+    done, _ = run_cli(clean[0], netlist)
+    assert done.returncode != 0
+    assert "no net mid5" in done.stderr
 
-def test_one_unlabelled_port_counts_one(clean, tmp_path):
-    netlist = write_netlist(tmp_path / "ladder.spice", PORTS + ["pad"])
-    done, figures = run_cli(clean[0], netlist)
-    assert done.returncode == 0, done.stderr
-    assert figures["ports_unlabelled"] == 1
-    assert "pad" in done.stdout
-
-
-def test_dropped_port_label_counts_one(tmp_path):
-    gds = build_ladder(tmp_path / "ladder.gds", drop_labels=("ub5",))
-    done, figures = run_cli(gds, write_netlist(tmp_path / "ladder.spice"))
-    assert done.returncode == 0, done.stderr
-    assert figures["ports_unlabelled"] == 1
-
-
-# ----------------------------------------------------------------------------
-# Latch-up tie distance
-# ----------------------------------------------------------------------------
-
-def lu_layout(path, nplus_at, well_at=()):
-    sheet = Sheet()
-    sheet.box("activ", 0, 0, 1, 1)
-    sheet.box("psd", -0.2, -0.2, 1.2, 1.2)
-    for x in nplus_at:
-        sheet.box("activ", x, 0, x + 1, 1)
-    for x in well_at:
-        sheet.box("activ", x, 0, x + 1, 1)
-        sheet.box("nwell", x - 1, -1, x + 2, 2)
-    return rules.read_drawing(sheet.write(path))
-
-
-@pytest.mark.parametrize("places", [(11.0, 26.0), (26.0, 11.0)])
-def test_lu_far_area_fails_in_both_orders(tmp_path, places):
-    distance, _ = rules.lu_distance(lu_layout(tmp_path / "lu.gds", places))
-    assert distance == pytest.approx(26.0, rel=0.002)
-    assert distance > rules.LU_TIE_DISTANCE_UM
-
-
-def test_lu_near_area_passes(tmp_path):
-    distance, _ = rules.lu_distance(lu_layout(tmp_path / "lu.gds", (11.0,)))
-    assert distance == pytest.approx(11.0, rel=0.002)
-
-
-def test_lu_ignores_n_plus_inside_a_well(tmp_path):
-    distance, _ = rules.lu_distance(lu_layout(tmp_path / "lu.gds", (5.0,), well_at=(60.0,)))
-    assert distance == pytest.approx(5.0, rel=0.002)
-
-
-def test_lu_without_any_tie_fails(tmp_path):
-    sheet = Sheet()
-    sheet.box("activ", 0, 0, 1, 1)
-    with pytest.raises(rules.LayoutRuleError, match="no substrate tie"):
-        rules.lu_distance(rules.read_drawing(sheet.write(tmp_path / "lu.gds")))
-
-
-def test_lu_through_the_command(clean, tmp_path):
-    gds = build_ladder(tmp_path / "ladder.gds",
-                       extra=lambda sheet: sheet.box("activ", 200, 0, 201, 1))
-    done, figures = run_cli(gds, clean[1])
-    assert done.returncode == 0, done.stderr
-    assert figures["lu_distance_um"] > rules.LU_TIE_DISTANCE_UM
-
-
-# ----------------------------------------------------------------------------
-# Wide-metal spacing
-# ----------------------------------------------------------------------------
-
-LAYER_OF = {"Metal1": "metal1", "Metal2": "metal2", "Metal3": "metal3", "Metal4": "metal4",
-            "Metal5": "metal5", "TopMetal2": "topmetal2"}
-
-
-def spacing_layout(path, metal, width, run, spaces):
-    """One line wider than the rule's width, with a 1 um line beside it at
-    each space in turn, each over a parallel run above the rule's."""
-    sheet = Sheet()
-    layer = LAYER_OF[metal]
-    length = (run + 2) * len(spaces) + 5
-    sheet.box(layer, 0, 0, length, width + 0.1)
-    for k, space in enumerate(spaces):
-        left = 2 + k * (run + 2)
-        sheet.box(layer, left, width + 0.1 + space, left + run + 0.5, width + 0.1 + space + 1)
-    return rules.read_drawing(sheet.write(path))
-
-
-@pytest.mark.parametrize("rule", rules.SPACING_RULES, ids=[rule[0] for rule in rules.SPACING_RULES])
-def test_spacing_rule_breaks_and_holds(tmp_path, rule):
-    figure, metal, width, run, space = rule
-    broken, _ = rules.spacing_margins(spacing_layout(tmp_path / "broken.gds", metal, width, run, [space - 0.02]))
-    held, _ = rules.spacing_margins(spacing_layout(tmp_path / "held.gds", metal, width, run, [space + 0.05]))
-    assert broken[figure] == pytest.approx(-0.02, abs=0.002)
-    assert held[figure] == pytest.approx(0.05, abs=0.002)
-
-
-@pytest.mark.parametrize("spaces", [[0.30, 0.25], [0.25, 0.30]])
-def test_spacing_finds_the_closest_pair_in_both_orders(tmp_path, spaces):
-    margins, _ = rules.spacing_margins(spacing_layout(tmp_path / "two.gds", "Metal3", 0.39, 1.0, spaces))
-    assert margins["m3e_margin_um"] == pytest.approx(0.01, abs=0.002)
-
-
-def test_short_run_does_not_qualify(tmp_path):
-    sheet = Sheet()
-    sheet.box("metal2", 0, 0, 20, 1)
-    sheet.box("metal2", 5, 1.2, 5.9, 2.2)
-    margins, notes = rules.spacing_margins(rules.read_drawing(sheet.write(tmp_path / "short.gds")))
-    assert margins["m2e_margin_um"] == rules.SPACING_WINDOW_UM
-    assert any(note.startswith("m2e_margin_um") for note in notes)
-
-
-def test_no_wide_line_prints_the_window_with_a_note(tmp_path):
-    sheet = Sheet()
-    sheet.box("metal4", 0, 0, 20, 0.3)
-    sheet.box("metal4", 0, 0.5, 20, 0.8)
-    margins, notes = rules.spacing_margins(rules.read_drawing(sheet.write(tmp_path / "narrow.gds")))
-    assert margins["m4e_margin_um"] == rules.SPACING_WINDOW_UM
-    assert any("no Metal4 is wider than 0.39 um" in note for note in notes)
-
-
-def test_spacing_break_through_the_command(clean, tmp_path):
-    def wide_pair(sheet):
-        sheet.box("metal5", 0, 200, 20, 201)
-        sheet.box("metal5", 2, 201.2, 18, 202)
-    gds = build_ladder(tmp_path / "ladder.gds", extra=wide_pair)
-    done, figures = run_cli(gds, clean[1])
-    assert done.returncode == 0, done.stderr
-    assert figures["m5e_margin_um"] == pytest.approx(-0.04, abs=0.002)
-    assert "note: m5f_margin_um" in done.stdout
-
-
-# ----------------------------------------------------------------------------
-# Link limit
-# ----------------------------------------------------------------------------
-
-def test_link_limit_is_at_the_msb_unit():
-    # the MSB transition moves by about 64 r / R LSB for r in the unit from vdac to n6
-    limit, position = rules.link_limit_ohm()
-    assert position == 7
-    assert limit == pytest.approx(0.05 * rules.UNIT_OHM / 64, rel=0.03)
