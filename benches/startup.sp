@@ -2,9 +2,10 @@ Gilrung startup bench: reference ready after a supply ramp of tramp
 * ----------------------------------------------------------------------------
 * startup.sp    Reference and buffer start-up on a VDD ramp
 * ----------------------------------------------------------------------------
-* Transistor schematic: gilrung_bias with gilrung_buffer on its vbp, the buffer
-* following 0.6 V through one ladder unit into 10 pF. VDD rises from 0 V over
-* tramp. The reference current is read in the 0 V source on the bias's vdd pin.
+* Extracted gilrung_bias with the gilrung_buffer schematic on its vbp, the
+* buffer following 0.6 V through one ladder unit into 10 pF. VDD rises from 0 V
+* over tramp. The reference current is read in the 0 V source on the bias's vdd
+* pin.
 
 .param tstop = {tramp + 120u}
 .param tmax  = {min(tramp / 50, 1u)}
@@ -55,8 +56,11 @@ vhold     hold 0  dc {vdd} pwl(0 0 {0.95 * tramp} 0 {0.95 * tramp + 10n} {vdd})
 * Sparse 1.3, ngspice's default: with KLU ready_us moved from 1.1303 to
 * 1.1186 us at ss_cold on the 1 ms ramp (Gilrung design notes, section 4.11).
 
+* xkick is read under its name in the merged extraction, where the device is
+* named by its drain, gate, source and bulk nets.
+
 .control
-save v(vdd) v(out) i(vsense) @n.xbias.xkick.nsg13_hv_nmos[ids]
+save v(vdd) v(out) i(vsense) @n.xbias.xhv_nmos_vbp_sense_vss_vss.nsg13_hv_nmos[ids]
 op
 let supply_final = v(vdd)
 let iref_run = i(vsense)
@@ -87,7 +91,7 @@ let error_end = error[length(error) - 1]
 meas tran tlast when error=0.02 cross=last
 
 * start-up leg after start
-let kick = @n.xbias.xkick.nsg13_hv_nmos[ids]
+let kick = @n.xbias.xhv_nmos_vbp_sense_vss_vss.nsg13_hv_nmos[ids]
 let kick_na = abs(kick[length(kick) - 1]) * 1e9
 
 let iref_run_ua = iref_run * 1e6

@@ -57,10 +57,4 @@ xclamp_vbp   vbp    sleep_b  vdd  vdd  sg13_hv_pmos w=4u l=0.45u
 xclamp_gate  gate   sleep    vss  vss  sg13_hv_nmos w=1u l=0.45u
 xclamp_sense sense  sleep    vss  vss  sg13_hv_nmos w=1u l=0.45u
 
-* ----------------------------------------------------------------------------
-* Wire estimate
-* ----------------------------------------------------------------------------
-* vbp runs to the buffer's tail and second-stage sources.
-xwire_vbp    vbp  vss  cparasitic c=100f
-
 .ends gilrung_bias
