@@ -56,7 +56,11 @@ def net_names(net):
 
 def fingers(drawing):
     """Every MOS gate finger of the cell, flat, with its nets and its gate centre in um."""
-    layout, top = drawing.layout, drawing.top
+    # A copy flattened first, because the extraction keeps each PCell's
+    # device in a circuit of its own, which the top circuit does not list.
+    layout = drawing.layout.dup()
+    top = layout.cell(drawing.top.name)
+    top.flatten(-1, True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     l2n.threads = 1
 
