@@ -48,11 +48,11 @@ vhold     hold 0  dc {vdd} pwl(0 0 {0.95 * tramp} 0 {0.95 * tramp + 10n} {vdd})
 * ----------------------------------------------------------------------------
 * The running-state current comes from the operating point at the final VDD,
 * so a reference that stays dead cannot read as settled. It and the final
-* current must both lie within 4 to 25 uA. xkick is read under its name in
-* the merged extraction.
+* current must both lie within 4 to 25 uA. The kick is judged by its gate,
+* sense, a labelled net, because a device's merged name follows its nets.
 
 .control
-save v(vdd) i(vsense) @n.xbias.xhv_nmos_vbp_sense_vss_vss.nsg13_hv_nmos[ids]
+save v(vdd) i(vsense) v(xbias.sense)
 op
 let supply_final = v(vdd)
 let iref_run = i(vsense)
@@ -79,9 +79,9 @@ let tlast = -1
 let error_end = error[length(error) - 1]
 meas tran tlast when error=0.02 cross=last
 
-* start-up leg after start
-let kick = @n.xbias.xhv_nmos_vbp_sense_vss_vss.nsg13_hv_nmos[ids]
-let kick_na = abs(kick[length(kick) - 1]) * 1e9
+* kick gate after start
+let sense = v(xbias.sense)
+let sense_mv = sense[length(sense) - 1] * 1e3
 
 let iref_run_ua = iref_run * 1e6
 let iref_end_ua = iref_end * 1e6
@@ -105,7 +105,7 @@ else
         let ready_us = (tlast - t95) * 1e6
       end
       echo "ready_us = $&ready_us"
-      echo "startup_leg_na = $&kick_na"
+      echo "startup_sense_mv = $&sense_mv"
     end
   end
 end

@@ -56,11 +56,12 @@ vhold     hold 0  dc {vdd} pwl(0 0 {0.95 * tramp} 0 {0.95 * tramp + 10n} {vdd})
 * Sparse 1.3, ngspice's default: with KLU ready_us moved from 1.1303 to
 * 1.1186 us at ss_cold on the 1 ms ramp (Gilrung design notes, section 4.11).
 
-* xkick is read under its name in the merged extraction, where the device is
-* named by its drain, gate, source and bulk nets.
+* The kick is judged by its gate, sense, which is labelled in the drawn bias.
+* A device's name in the merged extraction follows its nets, so it changes
+* under a planted fault and a probe by that name would void the run.
 
 .control
-save v(vdd) v(out) i(vsense) @n.xbias.xhv_nmos_vbp_sense_vss_vss.nsg13_hv_nmos[ids]
+save v(vdd) v(out) i(vsense) v(xbias.sense)
 op
 let supply_final = v(vdd)
 let iref_run = i(vsense)
@@ -90,9 +91,9 @@ let tlast = -1
 let error_end = error[length(error) - 1]
 meas tran tlast when error=0.02 cross=last
 
-* start-up leg after start
-let kick = @n.xbias.xhv_nmos_vbp_sense_vss_vss.nsg13_hv_nmos[ids]
-let kick_na = abs(kick[length(kick) - 1]) * 1e9
+* kick gate after start
+let sense = v(xbias.sense)
+let sense_mv = sense[length(sense) - 1] * 1e3
 
 let iref_run_ua = iref_run * 1e6
 let iref_end_ua = iref_end * 1e6
@@ -116,7 +117,7 @@ else
         let ready_us = (tlast - t95) * 1e6
       end
       echo "ready_us = $&ready_us"
-      echo "startup_leg_na = $&kick_na"
+      echo "startup_sense_mv = $&sense_mv"
     end
   end
 end
