@@ -85,19 +85,4 @@ xsenup    ulow  u     vdd   vdd   sg13_hv_pmos w=0.5u l=2u    ng=1
 xsendn    dlow  d     vss   vss   sg13_hv_nmos w=2u   l=0.45u ng=1
 xsendp    dlow  d     vdd   vdd   sg13_hv_pmos w=0.5u l=2u    ng=1
 
-* ----------------------------------------------------------------------------
-* Wire load estimates
-* ----------------------------------------------------------------------------
-
-xwire_inb   inb   vss  cparasitic c=3f
-xwire_x     x     vss  cparasitic c=3f
-xwire_y     y     vss  cparasitic c=3f
-xwire_nu    nu    vss  cparasitic c=2f
-xwire_nub   nub   vss  cparasitic c=2f
-xwire_nd    nd    vss  cparasitic c=2f
-xwire_nda   nda   vss  cparasitic c=1f
-xwire_ndb   ndb   vss  cparasitic c=1f
-xwire_ulow  ulow  vss  cparasitic c=2f
-xwire_dlow  dlow  vss  cparasitic c=2f
-
 .ends gilrung_lshift
