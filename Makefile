@@ -20,7 +20,7 @@ all: check
 # Each block in DRAWN has its script layout/BLOCK.py and its configuration
 # signoff/gilrung_BLOCK.toml. The ladder comes first, because the other
 # configurations simulate its merged netlist.
-DRAWN := ladder
+DRAWN := ladder buffer
 
 # The GDS is rebuilt every time, because a patched copy of a script must
 # never meet a GDS drawn from the clean one.
@@ -31,7 +31,10 @@ layout:
 	done
 
 layout-png: layout
-	$${PYTHON_EXE:-python3} layout/plot_layout.py build/gds/gilrung_ladder.gds doc/ladder_layout.png
+	@for block in $(DRAWN); do \
+	  echo "$${PYTHON_EXE:-python3} layout/plot_layout.py build/gds/gilrung_$$block.gds doc/$${block}_layout.png"; \
+	  $${PYTHON_EXE:-python3} layout/plot_layout.py build/gds/gilrung_$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Extraction

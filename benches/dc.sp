@@ -81,8 +81,8 @@ ctest pad 0 20p
 .control
 save v(code) v(out) v(xdut.vdac) v(vdd) v(vref) v(vdd_lv)
 + v(s7) v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)
-+ @n.xdut.xbuffer.xtail.nsg13_hv_pmos[vsat] @n.xdut.xbuffer.xinput_p.nsg13_hv_pmos[vsat]
-+ @n.xdut.xbuffer.xdriver.nsg13_hv_nmos[vsat] @n.xdut.xbuffer.xsource.nsg13_hv_pmos[vsat]
++ @n.xdut.xbuffer.xhv_pmos_tail_vbp_vdd_vdd.nsg13_hv_pmos[vsat] @n.xdut.xbuffer.xhv_pmos_first_inp_tail_tail.nsg13_hv_pmos[vsat]
++ @n.xdut.xbuffer.xhv_nmos_out_first_vss_vss.nsg13_hv_nmos[vsat] @n.xdut.xbuffer.xhv_pmos_out_vbp_vdd_vdd.nsg13_hv_pmos[vsat]
 + v(xdut.u7) v(xdut.u6) v(xdut.u5) v(xdut.u4) v(xdut.u3) v(xdut.u2) v(xdut.u1) v(xdut.u0)
 + v(xdut.ub7) v(xdut.ub6) v(xdut.ub5) v(xdut.ub4) v(xdut.ub3) v(xdut.ub2) v(xdut.ub1) v(xdut.ub0)
 + v(xdut.d7) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
@@ -103,18 +103,18 @@ if $temp lt 0
   alter vcode = 295
   op
   let margins = vector(4)
-  let margins[0] = @n.xdut.xbuffer.xtail.nsg13_hv_pmos[vsat]
-  let margins[1] = @n.xdut.xbuffer.xinput_p.nsg13_hv_pmos[vsat]
-  let margins[2] = @n.xdut.xbuffer.xdriver.nsg13_hv_nmos[vsat]
-  let margins[3] = @n.xdut.xbuffer.xsource.nsg13_hv_pmos[vsat]
+  let margins[0] = @n.xdut.xbuffer.xhv_pmos_tail_vbp_vdd_vdd.nsg13_hv_pmos[vsat]
+  let margins[1] = @n.xdut.xbuffer.xhv_pmos_first_inp_tail_tail.nsg13_hv_pmos[vsat]
+  let margins[2] = @n.xdut.xbuffer.xhv_nmos_out_first_vss_vss.nsg13_hv_nmos[vsat]
+  let margins[3] = @n.xdut.xbuffer.xhv_pmos_out_vbp_vdd_vdd.nsg13_hv_pmos[vsat]
   set point48 = $curplot
   alter vcode = 1537
   op
   let margins = vector(4)
-  let margins[0] = @n.xdut.xbuffer.xtail.nsg13_hv_pmos[vsat]
-  let margins[1] = @n.xdut.xbuffer.xinput_p.nsg13_hv_pmos[vsat]
-  let margins[2] = @n.xdut.xbuffer.xdriver.nsg13_hv_nmos[vsat]
-  let margins[3] = @n.xdut.xbuffer.xsource.nsg13_hv_pmos[vsat]
+  let margins[0] = @n.xdut.xbuffer.xhv_pmos_tail_vbp_vdd_vdd.nsg13_hv_pmos[vsat]
+  let margins[1] = @n.xdut.xbuffer.xhv_pmos_first_inp_tail_tail.nsg13_hv_pmos[vsat]
+  let margins[2] = @n.xdut.xbuffer.xhv_nmos_out_first_vss_vss.nsg13_hv_nmos[vsat]
+  let margins[3] = @n.xdut.xbuffer.xhv_pmos_out_vbp_vdd_vdd.nsg13_hv_pmos[vsat]
   set point255 = $curplot
   setplot $sweep
 else
@@ -194,15 +194,17 @@ if (at48 lt 0) or (at255 lt 0)
 end
 
 * saturation margins
-* vds less vdsat of the buffer devices whose headroom binds at one end
-let tail48    = @n.xdut.xbuffer.xtail.nsg13_hv_pmos[vsat][at48]
-let tail255   = @n.xdut.xbuffer.xtail.nsg13_hv_pmos[vsat][at255]
-let input48   = @n.xdut.xbuffer.xinput_p.nsg13_hv_pmos[vsat][at48]
-let input255  = @n.xdut.xbuffer.xinput_p.nsg13_hv_pmos[vsat][at255]
-let driver48  = @n.xdut.xbuffer.xdriver.nsg13_hv_nmos[vsat][at48]
-let driver255 = @n.xdut.xbuffer.xdriver.nsg13_hv_nmos[vsat][at255]
-let source48  = @n.xdut.xbuffer.xsource.nsg13_hv_pmos[vsat][at48]
-let source255 = @n.xdut.xbuffer.xsource.nsg13_hv_pmos[vsat][at255]
+* vds less vdsat of the buffer devices whose headroom binds at one end. The
+* buffer is drawn, so they carry the names of its merged extraction: xtail,
+* xinput_p, xdriver and xsource in the order below.
+let tail48    = @n.xdut.xbuffer.xhv_pmos_tail_vbp_vdd_vdd.nsg13_hv_pmos[vsat][at48]
+let tail255   = @n.xdut.xbuffer.xhv_pmos_tail_vbp_vdd_vdd.nsg13_hv_pmos[vsat][at255]
+let input48   = @n.xdut.xbuffer.xhv_pmos_first_inp_tail_tail.nsg13_hv_pmos[vsat][at48]
+let input255  = @n.xdut.xbuffer.xhv_pmos_first_inp_tail_tail.nsg13_hv_pmos[vsat][at255]
+let driver48  = @n.xdut.xbuffer.xhv_nmos_out_first_vss_vss.nsg13_hv_nmos[vsat][at48]
+let driver255 = @n.xdut.xbuffer.xhv_nmos_out_first_vss_vss.nsg13_hv_nmos[vsat][at255]
+let source48  = @n.xdut.xbuffer.xhv_pmos_out_vbp_vdd_vdd.nsg13_hv_pmos[vsat][at48]
+let source255 = @n.xdut.xbuffer.xhv_pmos_out_vbp_vdd_vdd.nsg13_hv_pmos[vsat][at255]
 if nest eq 2
   if (v(code)[at48] ne 295) or (v(code)[at255] ne 1537)
     echo "sweep_error: codes 48 and 255 are not at the points solved afresh"

@@ -48,9 +48,4 @@ xmiller      comp   out   cap_cmim w=41u l=41u
 xclamp_first first  sleep  vss  vss  sg13_hv_nmos w=1u l=0.45u
 xclamp_out   out    sleep  vss  vss  sg13_hv_nmos w=40u l=0.45u ng=4
 
-* ----------------------------------------------------------------------------
-* Wire estimate
-* ----------------------------------------------------------------------------
-xwire_first  first  vss  cparasitic c=20f
-
 .ends gilrung_buffer
