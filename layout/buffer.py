@@ -42,7 +42,8 @@ MILLER_WIDTH        = 41.0      # um, cap_cmim
 MILLER_LENGTH       = 41.0      # um
 
 # Pair and mirror rows: A drains on mirror, B drains on first, D a dummy
-PATTERN             = "DABBAABBAD"
+PAIR_PATTERN        = "DABBAABBAD"
+MIRROR_PATTERN      = "DABBAABBAD"
 
 FINGER_GAP          = 0.5       # um, Activ to Activ in the matched rows
 TAP_GAP             = 1.0       # um, tap to device Activ
@@ -230,12 +231,12 @@ def gate_tap(draw, x0, x1, bar):
 # orientation, source on the left strip. Bands from the bottom: the sources'
 # net, mirror, first.
 
-def matched_row(draw, kind, width, length, fingers, x, y, source_net):
-    if PATTERN.count("A") != fingers or PATTERN.count("B") != fingers:
-        raise ValueError(f"pattern {PATTERN} does not hold {fingers} fingers of each device")
+def matched_row(draw, kind, width, length, fingers, pattern, x, y, source_net):
+    if pattern.count("A") != fingers or pattern.count("B") != fingers:
+        raise ValueError(f"pattern {pattern} does not hold {fingers} fingers of each device")
     height = width / fingers
     row = []
-    for letter in PATTERN:
+    for letter in pattern:
         device = mos(draw, kind, height, length, 1, x, y)
         device["letter"] = letter
         row.append(device)
@@ -309,7 +310,7 @@ def build():
     pair_height = INPUT_WIDTH / INPUT_FINGERS
     pair_well = tail_well[1] + WELL_GAP
     left_tap_x = pair_well + WELL_MARGIN
-    pair, pair_spans = matched_row(draw, "pmosHV", INPUT_WIDTH, INPUT_LENGTH, INPUT_FINGERS,
+    pair, pair_spans = matched_row(draw, "pmosHV", INPUT_WIDTH, INPUT_LENGTH, INPUT_FINGERS, PAIR_PATTERN,
                                    left_tap_x + 1.0 + TAP_GAP, 0.0, "tail")
     right_tap_x = pair[-1]["activ"].right + TAP_GAP
     for x in (left_tap_x, right_tap_x):
@@ -326,7 +327,7 @@ def build():
     # mirror row
     y_mirror = pair_height + ROW_GAP
     mirror_height = MIRROR_WIDTH / MIRROR_FINGERS
-    mirror, mirror_spans = matched_row(draw, "nmosHV", MIRROR_WIDTH, MIRROR_LENGTH, MIRROR_FINGERS,
+    mirror, mirror_spans = matched_row(draw, "nmosHV", MIRROR_WIDTH, MIRROR_LENGTH, MIRROR_FINGERS, MIRROR_PATTERN,
                                        device_x, y_mirror, "vss")
     mirror_right = mirror[-1]["activ"].right + TAP_GAP
     for x in (0.0, mirror_right):
