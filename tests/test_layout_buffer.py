@@ -67,10 +67,10 @@ def test_passive_size_matches(name, prefix):
 
 
 def test_pattern_holds_every_finger():
-    pattern = re.search(r'^PATTERN\s*=\s*"([ABD]+)"', SCRIPT.read_text(), flags=re.MULTILINE)
-    assert pattern, f"{SCRIPT.name}: no PATTERN"
-    letters = pattern.group(1)
-    for prefix in ("INPUT", "MIRROR"):
+    for prefix, name in (("INPUT", "PAIR_PATTERN"), ("MIRROR", "MIRROR_PATTERN")):
+        pattern = re.search(rf'^{name}\s*=\s*"([ABD]+)"', SCRIPT.read_text(), flags=re.MULTILINE)
+        assert pattern, f"{SCRIPT.name}: no {name}"
+        letters = pattern.group(1)
         fingers = parameter(f"{prefix}_FINGERS")
         assert letters.count("A") == fingers
         assert letters.count("B") == fingers
