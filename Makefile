@@ -20,7 +20,7 @@ all: check
 # Each block in DRAWN has its script layout/BLOCK.py and its configuration
 # signoff/gilrung_BLOCK.toml. The ladder comes first, because the other
 # configurations simulate its merged netlist.
-DRAWN := ladder
+DRAWN := ladder power
 
 # The GDS is rebuilt every time, because a patched copy of a script must
 # never meet a GDS drawn from the clean one.
@@ -32,6 +32,7 @@ layout:
 
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/plot_layout.py build/gds/gilrung_ladder.gds doc/ladder_layout.png
+	$${PYTHON_EXE:-python3} layout/plot_layout.py build/gds/gilrung_power.gds doc/power_layout.png
 
 # ----------------------------------------------------------------------------
 # Extraction
@@ -94,9 +95,9 @@ sim: extract model seq
 # Sweeps outside CI
 # ----------------------------------------------------------------------------
 # These run from a configuration that CI never reads. The crossings and the
-# tap sweep simulate the merged extracted ladder with the other blocks as
-# schematics. The termination sweep edits the schematic ladder's termination
-# parameter, so it runs with --schematic.
+# tap sweep simulate the merged extracted ladder and supply detector with the
+# other blocks as schematics. The termination sweep edits the schematic
+# ladder's termination parameter, so it runs with --schematic.
 crossings: extract model seq
 	$(PYTHON) sweeps/crossings.py
 

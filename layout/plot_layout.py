@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
-# plot_layout.py    Picture of the drawn ladder for the docs
+# plot_layout.py    Picture of a drawn block for the docs
 # ----------------------------------------------------------------------------
 #
-# doc/ladder_layout.png was drawn by
+# doc/ladder_layout.png and doc/power_layout.png were drawn by
 #   $PYTHON_EXE layout/plot_layout.py build/gds/gilrung_ladder.gds doc/ladder_layout.png
+#   $PYTHON_EXE layout/plot_layout.py build/gds/gilrung_power.gds doc/power_layout.png
 # after `make layout` on the same revision.
 
 import os
@@ -16,6 +17,14 @@ WIDTH  = 700       # pixels
 HEIGHT = 1100      # pixels
 
 
+# A layout wider than tall gets the frame turned and cut to its own shape,
+# because the upright frame would leave a long thin block as a line of pixels.
+def frame(box):
+    if box.height() >= box.width():
+        return WIDTH, HEIGHT
+    return HEIGHT, max(1, round(HEIGHT * box.height() / box.width()))
+
+
 def main(gds, png):
     layer_file = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
     view = lay.LayoutView()
@@ -26,10 +35,10 @@ def main(gds, png):
     view.load_layer_props(layer_file)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, WIDTH, HEIGHT)
     size = db.Layout()
     size.read(gds)
     box = size.top_cell().dbbox()
+    view.save_image(png, *frame(box))
     print(f"{png}: {box.width():.1f} um x {box.height():.1f} um")
 
 

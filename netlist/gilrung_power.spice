@@ -40,17 +40,4 @@ xnorpb    sleep_b lv_low  norp  vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1
 xsleepn   sleep   sleep_b vss   vss   sg13_hv_nmos w=2u   l=0.45u ng=1  ; four clamp gates
 xsleepp   sleep   sleep_b vdd   vdd   sg13_hv_pmos w=4u   l=0.4u  ng=1
 
-* ----------------------------------------------------------------------------
-* Wire load estimates
-* ----------------------------------------------------------------------------
-* lv_low runs to every level shifter, sleep and sleep_b to the reference and
-* the buffer.
-
-xwire_det      det      vss  cparasitic c=2f
-xwire_detb     detb     vss  cparasitic c=2f
-xwire_norp     norp     vss  cparasitic c=1f
-xwire_lv_low   lv_low   vss  cparasitic c=50f
-xwire_sleep    sleep    vss  cparasitic c=30f
-xwire_sleep_b  sleep_b  vss  cparasitic c=20f
-
 .ends gilrung_power
