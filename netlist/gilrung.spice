@@ -57,4 +57,16 @@ xbuffer vdac out out vbp sleep vdd vss gilrung_buffer
 * ----------------------------------------------------------------------------
 xmux out vdac pad uo ubo ut vdd vss gilrung_testmux
 
+* ----------------------------------------------------------------------------
+* Wiring between blocks
+* ----------------------------------------------------------------------------
+* Each drawn block's extraction holds its own wiring only. The nets that run
+* between blocks keep their estimates until the macro is drawn: vbp to the
+* buffer's tail and source, lv_low to the eleven shifters, sleep and sleep_b
+* to the reference, the buffer and the ladder.
+xwire_vbp     vbp      vss  cparasitic c=100f
+xwire_lv_low  lv_low   vss  cparasitic c=50f
+xwire_sleep   sleep    vss  cparasitic c=30f
+xwire_sleep_b sleep_b  vss  cparasitic c=20f
+
 .ends gilrung
