@@ -863,3 +863,65 @@ In sleep both switches of every leg and the termination switch are off, so
 the ladder's nodes then have no DC path, and a solve whose iterates pass
 through that state is ill-conditioned. This is what was seen; no change was
 tried, and the cost stays listed as ci_time and dc_cost.
+
+9. Drawn blocks
+===============
+
+9.1 Devices shorted through merged gate bars
+--------------------------------------------
+The first extraction of the drawn reference shorted vbp to sleep, sleep_b
+and vdd. The script took a device's right edge from the first piece of the
+PCell's Activ, but the kit draws Activ in several pieces, so devices were
+placed 1.7 um too close and their gate bars merged into one poly net. Each
+script now takes the bounding box of the whole Activ.
+
+9.2 Well enclosure of ties under thick oxide
+--------------------------------------------
+DRC flagged NW.e1 in the reference and the level shifter: an ntap1 inside
+ThickGateOx needs 0.62 um of NWell around it, and the wells gave 0.5 and
+0.24 um. The wells now reach 0.7 to 1.0 um beyond every tie.
+
+9.3 Implant gaps between single-finger PMOS
+-------------------------------------------
+The buffer's input pair is drawn as single-finger PCells 0.5 um apart, so
+that each finger and each end dummy sits wholly on its own nets. Their own
+pSD shapes left 0.14 um gaps, under the 0.31 um pSD space. One pSD rectangle
+now covers the whole row. A Metal1 notch of 0.06 um beside the mirror's gate
+bar (M1.b) was filled at the same time.
+
+9.4 Planted faults on a schematic that no bench simulates
+---------------------------------------------------------
+Once a block is drawn, every whole-DAC bench simulates its merged
+extraction, so a planted fault that patches only the block's schematic no
+longer reaches any run and can never be caught. Each fault on a drawn block
+now patches the layout script and the schematic together and rebuilds the
+extraction (``make extract``), so LVS still holds and the benches simulate
+the faulty circuit. With the drawn reference, startup_leg_open read 27.3 us
+against 20 us on the 1 ms ramp at tt, miller_cap_slip read 2.04 us against
+1.5 us on the settle row at ss_cold, and lshift_pulldown_weak read 31.8 ns
+against 20 ns at ss_cold (``signoff sim`` of one row on patched copies,
+2026-12-26).
+
+9.5 A probe by a merged device name
+-----------------------------------
+The start-up benches read the kick device's current under its name in the
+merged extraction, which is made from its drain, gate, source and bulk nets.
+Under the fault startup_leg_open the drain moves to a net of its own, the
+name changes, and the run stopped on an unknown vector, so the row had no
+figure and the fault would not count as caught. The benches now print the
+kick's gate voltage (``startup_sense_mv``) on the labelled net sense. Only
+the dc bench still reads buffer devices by merged name, for its headroom
+margins; no planted fault changes a buffer device's nets.
+
+9.6 Wiring between blocks
+-------------------------
+The wire estimates of lv_low (50 fF), sleep (30 fF), sleep_b (20 fF) and vbp
+(100 fF) modelled wiring that runs between blocks, which no block's
+extraction holds. They were moved from the block schematics to the top-level
+netlist, where they stay until the macro is drawn. With every block
+extracted and these loads in place, the supply-order bench at tt read
+0.872 uA of VREF current on the 1 us ramp, against 0.651 uA in the
+``.ci/run`` of revision f39be92 with schematic blocks (``signoff sim`` of
+the supply_order bench at tt, 2026-12-26). The row already misses its 1 uA
+at ss_cold and stays listed. The cause of the rise within the extracted
+blocks was not traced.
