@@ -616,8 +616,10 @@ no assembled layout and no outline.
 ===============
 
 Every figure in the table of section 5 comes from one ``.ci/run`` from a
-clean clone with an empty HOME on 2026-12-26 (revision f39be92, 77.4
-minutes on 8 cores, SIGNOFF PASS for the ladder's configuration and SIGNOFF FAIL for the whole DAC's). The run built the ladder layout, the
+clean clone with an empty HOME on 2026-12-26 (revision 04d630c, 82.4
+minutes on 8 cores shared with other work, SIGNOFF PASS for the ladder's
+configuration and SIGNOFF OPEN for the whole DAC's, whose open items are
+listed). The run built the ladder layout, the
 model, the sequencer's synthesis and its flow from source,
 then ran ``signoff run`` on both configurations. ``signoff/gilrung.toml``
 (kind models) holds every row of the specification and the own rows at the
@@ -666,22 +668,19 @@ synthesised netlist over every code at every corner in its place (own rows
 dnl_logic and inl_logic).
 
 Planted faults, each a patch applied to a copy, must turn a passing row
-into a failing one. Their results in the same run are given below. The
-figures of the caught faults stood in that run's report, which a later
-partial run overwrote.
+into a failing one. Their results in the same run are given below.
 
-====================  ==========================================  ==================================
+====================  ==========================================  =============================================
 Fault                 Slip                                        Result
-====================  ==========================================  ==================================
-startup_leg_open      start-up leg left open                      caught by startup
-miller_cap_slip       Miller capacitor at four times its area     caught by settle
-lshift_pulldown_weak  latch pull-downs sized at typical supplies  caught by lshift_toggle
-seq_turn_repeat       255 held for a second edge at the turn      caught by seq_bench
+====================  ==========================================  =============================================
+startup_leg_open      start-up leg left open                      caught by startup, 48.3 us at ss_cold, 1 ms
+trickle_cut_inverted  trickle cut's gate on sleep_b               caught by startup, 46.8 us at ss_cold, 1 ms
+miller_cap_slip       Miller capacitor at four times its area     caught by settle, 2.04 us at ss_cold
+lshift_pulldown_weak  latch pull-downs sized at typical supplies  caught by lshift_toggle, 28.8 ns at ss_cold
+seq_turn_repeat       255 held for a second edge at the turn      caught by seq_bench, 261 failures
 link_track_narrow     TopMetal1 link tracks at minimum width      caught by leg_spread
 pd_kick_unclamped     start-up kick without its sleep clamp       not caught, listed
-trickle_cut_inverted  trickle cut's gate on sleep_b               aimed at wake, no figure, not
-                                                                  counted; now aimed at startup
-====================  ==========================================  ==================================
+====================  ==========================================  =============================================
 
 The Miller fault also moves the model's fitted slew rate from 3.23 to
 0.92 V/us at tt and from 2.20 to 0.62 V/us at ss_cold, in runs of the model

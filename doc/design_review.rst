@@ -289,7 +289,8 @@ The landed macro and the plan for its modes, supplies and drawn blocks were
 reviewed in the same way, and each finding was checked against the netlists
 or the sign-off tool's behaviour. The findings on the landed macro (L1 to
 L6) and on the plan for its modes and supplies (M1 to M5) are listed below.
-The results of M1 to M5 are from the ``.ci/run`` of revision f39be92.
+The results of M1 to M5 are from the ``.ci/run`` of revision 04d630c, which
+gave the same figures as that of revision f39be92.
 
 .. list-table::
    :header-rows: 1
@@ -423,11 +424,8 @@ The results of M1 to M5 are from the ``.ci/run`` of revision f39be92.
        125 C (0.158 uA), with pd_out 0.00047 mV against 10 mV and wake
        0.239 us worst (ss_cold) against 5 us. The VDD_LV current in power-down is printed
        beside them (0.012 uA at tt, 2.10 uA at ff_hot). The planted fault
-       trickle_cut_inverted (the trickle cut's gate on sleep_b) was aimed
-       at wake in that run, where it left no wake figure at tt and ss_cold
-       and was not counted as caught. It is now aimed at startup, which a
-       patched copy reads as 46.8 us at ss_cold against 20 us (signoff sim,
-       2026-12-26), with no full ``.ci/run`` since. The fault pd_kick_unclamped, planted while the
+       trickle_cut_inverted (the trickle cut's gate on sleep_b) is caught
+       by startup at 46.8 us at ss_cold against 20 us. The fault pd_kick_unclamped, planted while the
        cut sat at the VDD end, is no longer caught by pd_current
        (0.158 uA at ff_hot with it) and is listed.
    * - M5

@@ -145,7 +145,10 @@ in the form that section 7 gives for its bench. signoff prints such rows as
 loop and startup rows simulate only schematic blocks, and the power rows
 the detector alone. All figures, the typical column included, were made by
 one `.ci/run` from a clean clone with an empty HOME on 2026-12-26 at revision
-f39be92 (section 5), which ended with SIGNOFF PASS for the ladder's configuration and SIGNOFF FAIL for the whole DAC's.
+04d630c (section 5), which ended with SIGNOFF PASS for the ladder's
+configuration and SIGNOFF OPEN for the whole DAC's, whose open items are all
+in `signoff/pending`. The `.ci/run` of revision f39be92, which differs from
+04d630c in comments, documents and one fault's aim, gave the same figures.
 
 | Row | Limit | Typical | Worst | Where | Circuit | Status |
 |---|---|---|---|---|---|---|
@@ -232,15 +235,15 @@ rails. The other rows come from the drawn shapes, measured once, by
 | Wide-metal spacing margins (own, M1.e to M5.f, TM2.bR) | at least 0 um | | 0.30 um | M4.f and M5.f | met |
 
 Seven planted faults were run in the same `.ci/run`, each a patch applied
-to a copy, and five were caught. With the start-up leg left open, with the
-Miller capacitor at four times its area, with the latch pull-downs sized at
-typical supplies and with the turn of the sequencer holding 255 for a second
-edge, the rows startup, settle, lshift_toggle and seq_bench failed, and with
-the TopMetal1 link tracks at their minimum width leg_spread failed in the
-ladder's configuration. Their figures stood in that run's report, which a
-later partial run overwrote, so they are not repeated here. pd_kick_unclamped
-was not caught and is listed, and trickle_cut_inverted was not counted as
-caught (section 6). The Miller fault also moves
+to a copy, and six were caught. With the start-up leg left open the startup
+row read 48.3 us, and with the trickle cut's gate on sleep_b 46.8 us, both
+on the 1 ms ramp at ss_cold against 20 us. With the Miller capacitor at four
+times its area settle read 2.04 us at ss_cold against 1.5 us, with the latch
+pull-downs sized at typical supplies lshift_toggle read 28.8 ns at ss_cold
+against 20 ns, and with the turn of the sequencer holding 255 for a second
+edge seq_bench counted 261 failures. With the TopMetal1 link tracks at their
+minimum width leg_spread failed in the ladder's configuration.
+pd_kick_unclamped was not caught and is listed (section 6). The Miller fault also moves
 the model's fitted slew rate from 3.23 to 0.92 V/us at tt (Gilrung
 behavioural model, section 6).
 
@@ -326,58 +329,63 @@ schematic.
 
 ### Run time
 
-`.ci/run` from a clean clone of revision f39be92 with an empty HOME, on this
-8-core machine on 2026-12-26, ended with SIGNOFF PASS for the ladder's
-configuration and SIGNOFF FAIL for the whole DAC's, whose faults check alone
-failed (section 6). All 340 pytest cases passed. It took 77.4 minutes of
-wall time and 453.3 single-thread minutes of simulation by `make cost`. CI's aim of 30 minutes on
-8 cores and 120 single-thread minutes is missed by far, and stays listed as
+`.ci/run` from a clean clone of revision 04d630c with an empty HOME, on this
+8-core machine on 2026-12-26, ended with exit status 0, SIGNOFF PASS for the
+ladder's configuration and SIGNOFF OPEN for the whole DAC's, whose open
+items (supply_order_current at ss_cold and the fault pd_kick_unclamped) are
+listed. All 340 pytest cases passed. It took 82.4 minutes of wall time and
+496.4 single-thread minutes of simulation by `make cost`. Other work shared
+the machine during that run (layout scripts, extractions and single-thread
+simulations of the drawn blocks), so its times are upper bounds. The
+`.ci/run` of revision f39be92, which had the machine to itself, took 77.4
+minutes and 453.3 single-thread minutes. CI's aim of 30 minutes on 8 cores
+and 120 single-thread minutes is missed by far, and stays listed as
 ci_time. Three causes were seen and only two were measured. The machine ran
 the pad bench of revision 56d8c04, from before the power-down work, about
 twice as slowly as it did for the `.ci/run` of revision bd7beeb, which took
 19.3 minutes. The three level shifters for the test channels and power-down
 took the macro from 317 to 434 MOS devices, which made each pad run 34 %
-longer for the same timepoints (Gilrung design notes, section 8.6). The dc
-and model benches, which solve operating points, took 248.2 and 51.1
-single-thread minutes against 52.7 and 10.1, with 456 and 332 gmin
-fallbacks against 195 and 154, which the first two causes do not explain.
-The new circuit's operating points were not examined. The runs of `make
-crossings` ended before this `.ci/run` started, so nothing else shared the
-machine.
+longer for the same timepoints (Gilrung design notes, section 8.6). In the
+`.ci/run` of revision f39be92 the dc and model benches, which solve
+operating points, took 248.2 and 51.1 single-thread minutes against 52.7
+and 10.1, with 456 and 332 gmin fallbacks against 195 and 154, which the
+first two causes do not explain. A dc run at tt points to the ladder's nodes
+having no DC path in sleep (Gilrung design notes, section 8.8), which was not
+mended.
 
-The table below is `make cost` as that `.ci/run` printed it, with the short
-benches added up. A run's minutes are the time from its command file to the
+The table below is `make cost` as the `.ci/run` of revision 04d630c printed
+it, with the short benches added up. A run's minutes are the time from its command file to the
 last write of its log, and every run is one thread. Rows kept are ngspice's
 accepted timepoints or sweep points. Every transient's first operating
 point, and each cold start of the dc bench, counts as one gmin fallback.
 
 | Configuration | Bench | Runs | Minutes | Longest (s) | Longest run | Rows kept | Gmin fallbacks |
 |---|---|---|---|---|---|---|---|
-| gilrung | current | 1 | 0.7 | 39 | current/tt | 1010 | 1 |
-| gilrung | dc | 96 | 248.2 | 295 | dc/ss_cold_sample_21 | 297282 | 456 |
+| gilrung | current | 1 | 0.6 | 38 | current/tt | 1010 | 1 |
+| gilrung | dc | 96 | 285.1 | 398 | dc/ss_cold_sample_12 | 297282 | 456 |
 | gilrung | flow | 1 | 0.0 | 0 | flow/tt | none | 0 |
-| gilrung | function | 3 | 6.6 | 133 | function/ss_cold | 9130 | 3 |
+| gilrung | function | 3 | 7.1 | 142 | function/ss_cold | 9130 | 3 |
 | gilrung | loop | 3 | 0.1 | 2 | loop/ss_cold | 966 | 6 |
-| gilrung | lshift | 3 | 0.4 | 10 | lshift/ff_hot_temp_-40_vdd_3.6_vdd_lv_1.08 | 19670 | 0 |
-| gilrung | model | 3 | 51.1 | 1488 | model/ss_cold | 14880 | 332 |
-| gilrung | pad | 3 | 67.7 | 1403 | pad/ff_hot_temp_125 | 184825 | 3 |
-| gilrung | power | 12 | 0.6 | 3 | power/ss_cold_tramp_1u | 62656 | 0 |
-| gilrung | powerdown | 6 | 7.9 | 82 | powerdown/ss_cold | 14283 | 6 |
-| gilrung | psrr | 3 | 1.1 | 24 | psrr/tt | 246 | 6 |
-| gilrung | sequencer | 1 | 5.3 | 317 | sequencer/tt | 110943 | 1 |
-| gilrung | settle | 3 | 8.0 | 164 | settle/tt | 16659 | 3 |
+| gilrung | lshift | 3 | 0.4 | 9 | lshift/tt_temp_-40_vdd_3.6_vdd_lv_1.08 | 19670 | 0 |
+| gilrung | model | 3 | 51.3 | 1465 | model/ss_cold | 14880 | 332 |
+| gilrung | pad | 3 | 77.1 | 1619 | pad/ff_hot_temp_125 | 184825 | 3 |
+| gilrung | power | 12 | 0.6 | 3 | power/ss_cold | 62656 | 0 |
+| gilrung | powerdown | 6 | 8.8 | 93 | powerdown/ff_hot | 14283 | 6 |
+| gilrung | psrr | 3 | 1.0 | 26 | psrr/tt | 246 | 6 |
+| gilrung | sequencer | 1 | 5.1 | 308 | sequencer/tt | 110943 | 1 |
+| gilrung | settle | 3 | 8.7 | 177 | settle/tt | 16659 | 3 |
 | gilrung | startup | 6 | 0.2 | 4 | startup/ff_hot_tramp_1u | 22027 | 4 |
-| gilrung | supply_order | 12 | 17.6 | 213 | supply_order/ss_cold_sequence_3 | 19151 | 0 |
-| gilrung | switching | 3 | 6.2 | 126 | switching/tt | 8421 | 3 |
-| gilrung | tap | 3 | 0.7 | 15 | tap/ss_cold_temp_125 | 2341 | 3 |
-| gilrung | faults | 19 | 28.7 | 300 | seq_turn_repeat/run/sequencer/tt | 183363 | 15 |
-| gilrung_ladder | ladder | 6 | 0.4 | 6 | ladder/tt_temp_-40 | 12246 | 0 |
-| gilrung_ladder | layout_rules | 1 | 1.5 | 88 | layout_rules/tt | none | 0 |
-| gilrung_ladder | faults | 1 | 0.6 | 37 | link_track_narrow/run/layout_rules/tt | none | 0 |
-| all | all | 189 | 453.3 | 1488 | model/ss_cold | 980099 | 842 |
+| gilrung | supply_order | 12 | 17.9 | 226 | supply_order/ss_cold_sequence_3 | 19151 | 0 |
+| gilrung | switching | 3 | 6.0 | 126 | switching/tt | 8421 | 3 |
+| gilrung | tap | 3 | 0.8 | 17 | tap/ss_cold_temp_125 | 2341 | 3 |
+| gilrung | faults | 22 | 23.5 | 292 | seq_turn_repeat/run/sequencer/tt | 198396 | 16 |
+| gilrung_ladder | ladder | 6 | 0.3 | 4 | ladder/ss_cold_temp_-40 | 12246 | 0 |
+| gilrung_ladder | layout_rules | 1 | 1.2 | 72 | layout_rules/tt | none | 0 |
+| gilrung_ladder | faults | 1 | 0.5 | 32 | link_track_narrow/run/layout_rules/tt | none | 0 |
+| all | all | 192 | 496.4 | 1619 | pad/ff_hot_temp_125 | 995132 | 843 |
 
 The plan's budget of 40 minutes for the dc bench and 60 s for each of its
-runs is not met (248.2 minutes, and 295 s for the longest run);
+runs is not met (285.1 minutes, and 398 s for the longest run);
 it stays listed as dc_cost in `signoff/pending`.
 
 ## 6 Status
@@ -393,15 +401,12 @@ current on the 1 us VDD ramp at ss_cold peaks at 1.0037 uA against 1 uA
 for a few ns. That row is listed as missed, after four sizes of the pull-down
 that was tried against it (Gilrung design notes, section 8.5).
 
-The last full `.ci/run`, of revision f39be92, ended with SIGNOFF FAIL for the
-whole DAC in its faults check alone (section 5). The planted fault
-trickle_cut_inverted was then aimed at wake, and with it the powerdown bench
-gave no wake figure at tt and ss_cold, which signoff does not count as a
-catch. The fault is now aimed at startup. On a patched
-copy, `signoff sim signoff/gilrung.toml startup --corner tt,ss_cold,ff_hot`
-read 28.7 us at tt and 46.8 us at ss_cold on the 1 ms ramp against 20 us
-(2026-12-26), so the startup row fails with a figure. No full `.ci/run` of
-the revision that carries that change was made.
+The last full `.ci/run`, of revision 04d630c, ended with exit status 0,
+SIGNOFF PASS for the ladder and SIGNOFF OPEN for the whole DAC, whose open
+items are listed (section 5). The `.ci/run` of revision f39be92 before it
+had failed in its faults check alone, because the planted fault
+trickle_cut_inverted was then aimed at wake, where it left no wake figure at
+tt and ss_cold. Aimed at startup, it was caught at 46.8 us at ss_cold.
 
 Each block's shortest benches were run again outside CI at the crossings of
 the specification's ranges, with the power-down bench also at ss_cold and
