@@ -2,10 +2,8 @@
 # plot_layout.py    Picture of a drawn block for the docs
 # ----------------------------------------------------------------------------
 #
-# doc/ladder_layout.png and doc/power_layout.png were drawn by
-#   $PYTHON_EXE layout/plot_layout.py build/gds/gilrung_ladder.gds doc/ladder_layout.png
-#   $PYTHON_EXE layout/plot_layout.py build/gds/gilrung_power.gds doc/power_layout.png
-# after `make layout` on the same revision.
+# The pictures doc/BLOCK_layout.png were drawn by `make layout-png`, which
+# runs this once for each drawn block after `make layout`.
 
 import os
 import sys
@@ -22,7 +20,7 @@ HEIGHT = 1100      # pixels
 def frame(box):
     if box.height() >= box.width():
         return WIDTH, HEIGHT
-    return HEIGHT, max(1, round(HEIGHT * box.height() / box.width()))
+    return WIDTH, max(1, round(WIDTH * box.height() / box.width()))
 
 
 def main(gds, png):
