@@ -605,11 +605,58 @@ switch takes vdd on its gate line in the same way. The drawn ladder is
 .. image:: ladder_layout.png
    :width: 60 %
 
+Every other analog block is drawn in the same way, by one short KLayout
+script in ``layout/`` that places the kit's PCells and joins them with
+explicit metal. Device sizes are parameters of each script, and a test holds
+every one equal to the block's netlist. Each block is extracted by Magic,
+matched against its schematic by LVS, and its parallel fingers are merged
+into one device each, which every bench simulates. The drawn blocks are
+listed below with their size as drawn (``make layout``).
+
+===============  ====================  ==========================================================
+Block            Size                  Matching and placement
+===============  ====================  ==========================================================
+gilrung_buffer   87.4 um x 63.8 um     input pair as single fingers D A B B A A B B A D in one
+                                       n-well on tail, mirror in the same pattern with dummies on
+                                       VSS, driver and source as multi-finger rows beside the
+                                       41 um x 41 um cap_cmim and its rppd
+gilrung_bias     262.4 um x 26.4 um    unit NMOS in the middle of its four copies (B B A B B) with
+                                       a dummy at each end, PMOS mirror as A B B A with a dummy
+                                       at each end, the 260 um rppd straight along the bottom
+gilrung_lshift   35.0 um x 16.0 um     latch pull-downs side by side in one orientation, loads
+                                       likewise, straight vss, vdd and vdd_lv rails, the thin
+                                       inverter in its own n-well on vdd_lv
+gilrung_power    434.1 um x 30.7 um    26 um x 26 um cap_cmim with its bottom plate on vdd, the
+                                       400 um detector load straight along the bottom
+gilrung_testmux  40.9 um x 11.6 um     both channels in one row with their shared diffusion on
+                                       mid, the shared rppd along the bottom
+===============  ====================  ==========================================================
+
+The matched devices are measured from the drawn shapes (``gilrung.matching``):
+the distance between the centroids of the two devices of each matched group,
+and the row ends without a dummy. The pictures below are drawn by
+``make layout-png``.
+
+.. image:: buffer_layout.png
+   :width: 60 %
+
+.. image:: bias_layout.png
+   :width: 90 %
+
+.. image:: lshift_layout.png
+   :width: 40 %
+
+.. image:: power_layout.png
+   :width: 90 %
+
+.. image:: testmux_layout.png
+   :width: 40 %
+
 The sequencer is placed and routed by the kit's stock OpenROAD flow
-(``flow/run.sh``) in a block of 140 um x 140 um with a 100 um core. The flow's synthesis gave 92 cells with
-1421 um2 of cell area, before its repair buffers and fill. The level shifters, the
-reference, the buffer and the test mux have no layout yet, so the macro has
-no assembled layout and no outline.
+(``flow/run.sh``) in a block of 140 um x 140 um with a 100 um core. The
+flow's synthesis gave 92 cells with 1421 um2 of cell area, before its repair
+buffers and fill. The blocks are not yet assembled into one macro, so the
+macro has no outline and the nets between blocks carry estimated wire loads.
 
 
 9. Verification

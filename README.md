@@ -34,9 +34,10 @@ the macro draws leakage only.
 ```
 
 Each block is one hand-written SPICE subcircuit in `netlist/`, with the reason
-for each size beside its device. `netlist/gilrung.spice` is the top level. The
-ladder with its switches is drawn by `layout/ladder.py`, a KLayout script that
-places the kit's own rppd, nmosHV, pmosHV, ntap1 and ptap1 PCells. The
+for each size beside its device. `netlist/gilrung.spice` is the top level. Every
+analog block is drawn by a short KLayout script in `layout/` that places the
+kit's own PCells (rppd, cap_cmim, nmosHV, pmosHV, nmos, pmos, ntap1 and
+ptap1) and joins them with explicit metal. The
 Verilog-A model of the whole DAC is `model/gilrung.va`, described in
 `doc/model.rst`. The code mux, test-mode sequencer and mode enables, `gilrung_seq`, are
 synthesisable SystemVerilog in `rtl/gilrung_seq.sv` (`doc/sequencer.rst`).
@@ -45,20 +46,51 @@ The datasheet is `doc/datasheet.rst`.
 | Block | File | Function |
 |---|---|---|
 | gilrung_ladder | `netlist/gilrung_ladder.spice`, `layout/ladder.py` | 8-bit R-2R of 3 um x 180 um rppd units, each leg switched to VREF by an sg13_hv transmission gate and to VSS by an sg13_hv NMOS; drawn, 174 um x 329 um |
-| gilrung_lshift | `netlist/gilrung_lshift.spice` | Cross-coupled level shifter from VDD_LV to VDD with three gate lines per leg, each gated by a sense of the other, so the two switches of a leg never conduct together; a reset NMOS puts its latch on the off side while VDD_LV is absent, and an enable holds the down line low; eleven are placed (eight code bits, two test channels, power-down) |
-| gilrung_bias | `netlist/gilrung_bias.spice` | Beta-multiplier reference, 5 uA per unit, with a start-up leg; in sleep vbp is clamped to VDD, gate and the start-up sense node to VSS, and a series PMOS cuts the trickle |
-| gilrung_buffer | `netlist/gilrung_buffer.spice` | Two-stage Miller buffer, PMOS input, unity gain; two NMOS clamps hold its first stage and out at VSS in sleep |
-| gilrung_power | `netlist/gilrung_power.spice` | Logic-supply detector (hv NMOS on VDD_LV against a long PMOS load, lifted by 1 pF of cap_cmim on a fast VDD ramp) giving lv_low, and sleep, which is the power-down shifter's output or lv_low |
-| gilrung_testmux | `netlist/gilrung_testmux.spice` | Output channel (transmission gate from out) and ladder tap channel (hv NMOS from vdac) joined ahead of one rppd to the pad, 4 to 7 kohm |
+| gilrung_lshift | `netlist/gilrung_lshift.spice`, `layout/lshift.py` | Cross-coupled level shifter from VDD_LV to VDD with three gate lines per leg, each gated by a sense of the other, so the two switches of a leg never conduct together; a reset NMOS puts its latch on the off side while VDD_LV is absent, and an enable holds the down line low; eleven are placed (eight code bits, two test channels, power-down); drawn, 35.0 um x 16.0 um |
+| gilrung_bias | `netlist/gilrung_bias.spice`, `layout/bias.py` | Beta-multiplier reference, 5 uA per unit, with a start-up leg; in sleep vbp is clamped to VDD, gate and the start-up sense node to VSS, and a series PMOS cuts the trickle; drawn, 262.4 um x 26.4 um |
+| gilrung_buffer | `netlist/gilrung_buffer.spice`, `layout/buffer.py` | Two-stage Miller buffer, PMOS input, unity gain; two NMOS clamps hold its first stage and out at VSS in sleep; drawn, 87.4 um x 63.8 um |
+| gilrung_power | `netlist/gilrung_power.spice`, `layout/power.py` | Logic-supply detector (hv NMOS on VDD_LV against a long PMOS load, lifted by 1 pF of cap_cmim on a fast VDD ramp) giving lv_low, and sleep, which is the power-down shifter's output or lv_low; drawn, 434.1 um x 30.7 um |
+| gilrung_testmux | `netlist/gilrung_testmux.spice`, `layout/testmux.py` | Output channel (transmission gate from out) and ladder tap channel (hv NMOS from vdac) joined ahead of one rppd to the pad, 4 to 7 kohm; drawn, 40.9 um x 11.6 um |
 | gilrung_seq | `rtl/gilrung_seq.sv`, `flow/` | Code mux, test-mode sequencer and mode enables on sg13g2_stdcell, through the kit's OpenROAD flow |
 
 The ladder's units form one row with two dummies at each end. The two units of
 every leg sit mirror-symmetric about the centre, with bits 7 and 6 nearest it,
 so a linear gradient cancels in every leg. Leg links run from Metal2 to Metal5
-spurs onto 6 um TopMetal1 tracks over the unit bodies. The picture below was
-drawn by `make layout-png`.
+spurs onto 6 um TopMetal1 tracks over the unit bodies. The other blocks are
+drawn with the matching that each needs:
+
+- gilrung_buffer: the input pair as single 10 um fingers in the order
+  D A B B A A B B A D in one n-well tied to tail, with shorted dummies at both
+  ends, and the mirror in the same pattern with its dummies on VSS; the
+  driver and source as multi-finger rows beside the 41 um x 41 um cap_cmim
+  and its rppd.
+- gilrung_bias: the unit NMOS in the middle of its four copies (B B A B B)
+  with a dummy at each end, the PMOS mirror as A B B A with a dummy at each
+  end, the 260 um rppd straight, so that its PCell's length is the
+  schematic's.
+- gilrung_lshift: the latch pull-downs side by side in one orientation, and
+  the loads likewise, between straight vss, vdd and vdd_lv rails; the thin
+  input inverter sits in its own n-well on vdd_lv.
+- gilrung_power: the 1 pF cap_cmim with its bottom plate on vdd and the
+  400 um detector load straight along the cell.
+- gilrung_testmux: both channels in one row with their shared middle
+  diffusion on mid, and the shared rppd beside them.
+
+The blocks are not yet assembled into one macro. The nets that run between
+them (vbp, lv_low, sleep and sleep_b) keep estimated wire loads in
+`netlist/gilrung.spice`. The pictures below were drawn by `make layout-png`.
 
 ![Drawn ladder](doc/ladder_layout.png)
+
+![Drawn buffer](doc/buffer_layout.png)
+
+![Drawn reference](doc/bias_layout.png)
+
+![Drawn level shifter](doc/lshift_layout.png)
+
+![Drawn supply detector](doc/power_layout.png)
+
+![Drawn test mux](doc/testmux_layout.png)
 
 ## 2 Pins
 
@@ -222,7 +254,7 @@ The drawn ladder has its own configuration, `signoff/gilrung_ladder.toml`,
 whose run in the same `.ci/run` gave SIGNOFF PASS. Its figures are below. The
 DNL row simulates the extracted ladder alone with its gates driven from the
 rails. The other rows come from the drawn shapes, measured once, by
-`gilrung/layout_rules.py`.
+`gilrung/kit_rules.py` and `gilrung/ladder_wiring.py`.
 
 | Row | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -273,15 +305,15 @@ project's own and do not enter the verdict.
 
 | Command | Action |
 |---|---|
-| `make layout` | Draws `build/gds/gilrung_ladder.gds` from `layout/ladder.py` |
-| `make layout-png` | Draws the layout and `doc/ladder_layout.png` from it |
-| `make extract` | Draws the layout, extracts it flat with `signoff extract` into `build/flat` and merges its parallel MOS fingers into `build/merged/gilrung_ladder.spice`, the netlist that every bench simulates |
+| `make layout` | Draws `build/gds/gilrung_BLOCK.gds` from `layout/BLOCK.py` for every block in `DRAWN` |
+| `make layout-png` | Draws the layouts and `doc/BLOCK_layout.png` from each |
+| `make extract` | Draws the layouts, extracts each flat with `signoff extract` (which runs LVS) into `build/flat` and merges its parallel MOS fingers into `build/merged/gilrung_BLOCK.spice`, the netlist that every bench simulates |
 | `make model` | Compiles `model/gilrung.va` with OpenVAF into `build/model/gilrung.osdi` |
 | `make seq` | Synthesises `rtl/gilrung_seq.sv` with Yosys and types out its transistor form, `build/seq/gilrung_seq.spice` |
 | `make flow` | Runs the kit's stock OpenROAD flow and the kit's DRC on the sequencer into `build/flow` (`flow/run.sh`) |
 | `make curves` | Simulates the typical curves of the datasheet afresh and draws `doc/linearity.png`, `doc/step.png`, `doc/loop.png` and `doc/startup.png` (`doc/plot_curves.py`), outside CI |
 | `make sim` | Builds what the benches need and runs every whole-DAC bench at the typical corner without mismatch samples, `JOBS` at a time (default: the core count) |
-| `make check` | Continuous integration: the layout and its merged extraction, model, synthesis and flow, `signoff run` of `signoff/gilrung_ladder.toml` and `signoff/gilrung.toml`, the pending list, the cost table and the pytest cases |
+| `make check` | Continuous integration: the layouts and their merged extractions, model, synthesis and flow, `signoff run` of every drawn block's configuration `signoff/gilrung_BLOCK.toml` and of `signoff/gilrung.toml`, the pending list, the cost table and the pytest cases |
 | `make cost` | Prints, for each bench and for the planted faults, the runs, single-thread minutes, longest run, rows kept (accepted timepoints or sweep points) and fallbacks to gmin stepping, read from the run folders under `build/signoff` that the last sign-off run left (`gilrung/cost.py`); fails on a missing or unreadable log |
 | `make crossings` | Runs each block's benches at the crossings of the specification's ranges, and the power-down bench at ss_cold and ff_hot, outside CI, into `doc/crossings.rst` |
 | `make tap-sweep` | Runs every code at tt with the tap channel off and on and compares the DNL read on the pad with the ladder's (`sweeps/tap_sweep.py`), outside CI |
@@ -293,14 +325,20 @@ read `sweeps/gilrung_sweeps.toml`, which CI never runs. The linearity code is
 `gilrung/linearity.py`, and `python3 -m gilrung.linearity FILE` prints DNL and
 INL of a file of `code voltage` lines.
 
-The layout rule code is `gilrung/layout_rules.py`. It reads the drawn ladder
-and its extracted netlist, traces each labelled net through the metal stack
-to the rppd and switch contacts, and solves the wiring resistance of every
-leg and link from the drawn shapes. Sheet and via resistances are the tech
-LEF's, which equal the kit's high-resistance corner.
-`python3 -m gilrung.layout_rules GDS --netlist NETLIST` prints the figures
-below and fails with a message when an input, the cell, a ladder label or a
-recognisable rppd unit is missing.
+The layout rule code is in three modules. `gilrung/kit_rules.py` reads any
+drawn cell and its extracted netlist and prints the tie distance (LU.b), the
+wide-metal spacing margins and the ports without a label;
+`python3 -m gilrung.kit_rules GDS --cell CELL --netlist NETLIST` is run on
+every drawn block through `signoff/gilrung_rules.toml`, which each block's
+configuration includes. `gilrung/ladder_wiring.py` reads the drawn ladder,
+traces each labelled net through the metal stack to the rppd and switch
+contacts, and solves the wiring resistance of every leg and link from the
+drawn shapes. Sheet and via resistances are the tech LEF's, which equal the
+kit's high-resistance corner. `gilrung/matching.py` extracts every MOS gate
+finger of the buffer or the reference with its nets and prints, for each
+matched group, the distance between its two devices' centroids and the row
+ends with no dummy. Each module fails with a message when an input, the
+cell, a label or a device it needs is missing.
 
 | Figure | Meaning |
 |---|---|
@@ -310,6 +348,8 @@ recognisable rppd unit is missing.
 | lu_distance_um | Largest distance from N+ Activ outside an n-well to a substrate tie (LU.b) |
 | m1e_margin_um to m5f_margin_um, tm2br_margin_um | Smallest space less the required space under M1.e, M1.f, M2.e to M5.f and TM2.bR |
 | ports_unlabelled | Ports of the extracted `.subckt` with no text label in the top cell |
+| pair_centroid_um, mirror_centroid_um, array_centroid_um | Distance between the centroids of the two devices of a matched group (buffer pair and mirror, reference array and mirror) |
+| *_ends_without_dummy | Row ends of a matched group whose next finger outward is not a dummy, printed and held to no limit |
 
 A spacing rule with no qualifying pair within 2 um beyond its required space
 prints 2 um, a lower bound, and a note line says so. With `--link-limit` the
