@@ -6,9 +6,13 @@
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/buffer.py
 # The kit's PCell library SG13_dev is only registered inside klayout itself.
 
+import sys
 from pathlib import Path
 
 import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit_shapes import Drawing, new_cell, LAYERS, snap, um  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Parameters
@@ -58,99 +62,6 @@ TAB_WIDTH           = 3.6       # um, Metal5 out tab beside the cap
 OUTPUT = Path(__file__).resolve().parent.parent / "build" / "gds" / "gilrung_buffer.gds"
 
 # ----------------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------------
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0),
-    "Metal2": (10, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-    "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
-    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25)}
-
-# cut size, cut space in arrays, enclosure by the metal on either side
-CUTS = {
-    "Cont":    (0.16, 0.20, 0.07),
-    "Via1":    (0.19, 0.29, 0.06),
-    "Via2":    (0.19, 0.29, 0.06),
-    "Via3":    (0.19, 0.29, 0.06),
-    "Via4":    (0.19, 0.29, 0.06),
-    "TopVia1": (0.42, 0.42, 0.45),
-}
-STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIA_UP = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4",
-          "Metal5": "TopVia1"}
-
-
-def snap(value, grid=0.005):
-    return round(value / grid) * grid
-
-
-def um(value):
-    return f"{value:g}u"
-
-
-# ----------------------------------------------------------------------------
-# Drawing helpers
-# ----------------------------------------------------------------------------
-
-class Drawing:
-
-    def __init__(self, layout, top):
-        self.layout = layout
-        self.top = top
-        self.devices = 0
-
-    def box(self, layer, x0, y0, x1, y1):
-        shape = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(shape)
-        return shape
-
-    def label(self, layer, text, x, y):
-        self.top.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(text, x, y))
-
-    def pcell(self, name, params, x, y):
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"PCell {name} not found in SG13_dev")
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-        return cell
-
-    def shapes(self, cell, layer, x, y):
-        region = db.Region(cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer])))
-        found = [polygon.bbox().to_dtype(self.layout.dbu).moved(x, y) for polygon in region.each()]
-        return sorted(found, key=lambda box: (box.left, box.bottom))
-
-    def cuts(self, via, x0, y0, x1, y1, enclosure=None):
-        size, space, default = CUTS[via]
-        enclosure = default if enclosure is None else enclosure
-        x0, x1 = min(x0, x1) + enclosure, max(x0, x1) - enclosure
-        y0, y1 = min(y0, y1) + enclosure, max(y0, y1) - enclosure
-        pitch = size + space
-        columns = int((x1 - x0 - size) / pitch + 1e-6) + 1
-        rows = int((y1 - y0 - size) / pitch + 1e-6) + 1
-        if x1 - x0 < size - 1e-6 or y1 - y0 < size - 1e-6:
-            raise ValueError(f"no room for {via} in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
-        start_x = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
-        start_y = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
-        for column in range(columns):
-            for row in range(rows):
-                left = start_x + column * pitch
-                bottom = start_y + row * pitch
-                self.box(via, left, bottom, left + size, bottom + size)
-
-    def stack(self, low, high, x0, y0, x1, y1):
-        """Metal from layer low to layer high over one rectangle, with cut arrays."""
-        first, last = STACK.index(low), STACK.index(high)
-        for index in range(first, last + 1):
-            self.box(STACK[index], x0, y0, x1, y1)
-        for index in range(first, last):
-            self.cuts(VIA_UP[STACK[index]], x0, y0, x1, y1)
-
-
-# ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
 # Every MOS is placed upright, its fingers vertical, with the strips of
@@ -158,11 +69,11 @@ class Drawing:
 # across the device, and each strip reaches its own net's band through Via1.
 
 def mos(draw, kind, width, length, fingers, x, y):
-    cell = draw.pcell(kind, {"w": um(width), "l": um(length), "ng": str(fingers)}, x, y)
+    cell = draw.pcell(kind, {"w": um(width), "l": um(length), "ng": str(fingers)}, db.DCplxTrans(x, y))
     height = width / fingers
-    strips = [box for box in draw.shapes(cell, "Metal1", x, y)
+    strips = [box for box in draw.shapes(cell, db.DCplxTrans(x, y), "Metal1")
               if box.width() < 0.2 and box.height() > height - 0.01]
-    polys = [box for box in draw.shapes(cell, "GatPoly", x, y) if box.height() > height]
+    polys = [box for box in draw.shapes(cell, db.DCplxTrans(x, y), "GatPoly") if box.height() > height]
     if len(strips) != fingers + 1 or len(polys) != fingers:
         raise RuntimeError(f"{kind} {width}u/{fingers}: {len(strips)} strips, {len(polys)} fingers")
     activ = db.Region(cell.begin_shapes_rec(draw.layout.layer(*LAYERS["Activ"]))).bbox()
@@ -198,8 +109,8 @@ def gate_bar(draw, device, polys, side):
 
 
 def tap(draw, kind, x, y, height, spans):
-    cell = draw.pcell(kind, {"w": "1u", "l": um(height)}, x, y)
-    metal = draw.shapes(cell, "Metal1", x, y)[0]
+    cell = draw.pcell(kind, {"w": "1u", "l": um(height)}, db.DCplxTrans(x, y))
+    metal = draw.shapes(cell, db.DCplxTrans(x, y), "Metal1")[0]
     for span in spans:
         draw.cuts("Via1", metal.left, span[0], metal.right, span[1])
     return metal
@@ -290,11 +201,8 @@ def band_box(draw, span, x0, x1):
 # ----------------------------------------------------------------------------
 
 def build():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    top = layout.create_cell("gilrung_buffer")
-    draw = Drawing(layout, top)
+    draw = Drawing(*new_cell("gilrung_buffer"))
+    draw.devices = 0
     device_x = TAP_GAP + 1.0
 
     # tail in its own well on vdd
@@ -392,7 +300,7 @@ def build():
     tab = (column_right + CAP_GAP, column_right + CAP_GAP + TAB_WIDTH)
     cap_x = tab[1] + 0.6
     cap_y = y_driver - 2.0
-    draw.pcell("cmim", {"w": um(MILLER_WIDTH), "l": um(MILLER_LENGTH)}, cap_x, cap_y)
+    draw.pcell("cmim", {"w": um(MILLER_WIDTH), "l": um(MILLER_LENGTH)}, db.DCplxTrans(cap_x, cap_y))
     draw.devices += 1
     plate = (cap_y - 0.6, cap_y + MILLER_LENGTH + 0.6)
     draw.box("Metal5", tab[0], plate[0], cap_x, plate[1])
@@ -407,7 +315,7 @@ def build():
     first_span = pair_spans["first"]
     null_x = cap_x + 2.0
     null_y = first_span[0] + 0.5
-    draw.pcell("rppd", {"w": um(NULL_WIDTH), "l": um(NULL_LENGTH), "b": "0"}, null_x, null_y)
+    draw.pcell("rppd", {"w": um(NULL_WIDTH), "l": um(NULL_LENGTH), "b": "0"}, db.DCplxTrans(null_x, null_y))
     draw.devices += 1
     low_pad = (null_y - 0.43, null_y - 0.13)
     high_pad = (null_y + NULL_LENGTH + 0.13, null_y + NULL_LENGTH + 0.43)
@@ -478,7 +386,7 @@ def build():
     draw.label("Metal2", "tail", pair_left + 1.0, sum(pair_spans["tail"]) / 2)
     draw.label("Metal2", "mirror", pair_left + 5.0, sum(pair_spans["mirror"]) / 2)
     draw.label("Metal2", "first", pair_left + 5.0, sum(first_span) / 2)
-    return layout, top, draw.devices
+    return draw.layout, draw.top, draw.devices
 
 
 def main():

@@ -6,9 +6,13 @@
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ladder.py
 # The kit's PCell library SG13_dev is only registered inside klayout itself.
 
+import sys
 from pathlib import Path
 
 import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit_shapes import Drawing, LAYERS, um  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Parameters
@@ -36,33 +40,6 @@ SPUR_MARGIN    = 0.7       # um, spur overhang beside a unit
 SWITCH_GAP     = 3.0       # um, pad end to switch row
 
 OUTPUT = Path(__file__).resolve().parent.parent / "build" / "gds" / "gilrung_ladder.gds"
-
-# ----------------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------------
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Metal2": (10, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-    "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
-    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-}
-TEXT = {"Metal1": (8, 25), "Metal4": (50, 25)}
-
-# cut size, cut space in arrays, enclosure by the metal on either side
-CUTS = {
-    "Cont":    (0.16, 0.20, 0.07),
-    "Via1":    (0.19, 0.29, 0.06),
-    "Via2":    (0.19, 0.29, 0.06),
-    "Via3":    (0.19, 0.29, 0.06),
-    "Via4":    (0.19, 0.29, 0.06),
-    "TopVia1": (0.42, 0.42, 0.45),
-    "TopVia2": (0.90, 1.06, 0.55),
-}
-STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-VIA_UP = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4",
-          "Metal5": "TopVia1", "TopMetal1": "TopVia2"}
 
 # ----------------------------------------------------------------------------
 # Floor plan
@@ -114,64 +91,11 @@ def slot_x(slot):
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-class Side:
+class Side(Drawing):
     """Draws in a frame whose y runs outward from one end of the row."""
 
     def __init__(self, top, layout, transform):
-        self.top = top
-        self.layout = layout
-        self.transform = transform
-
-    def box(self, layer, x0, y0, x1, y1):
-        shape = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(shape.transformed(self.transform))
-        return shape
-
-    def label(self, layer, text, x, y):
-        point = self.transform * db.DPoint(x, y)
-        self.top.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(text, point.x, point.y))
-
-    def pcell(self, name, params, transform):
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"PCell {name} not found in SG13_dev")
-        self.top.insert(db.DCellInstArray(cell.cell_index(), self.transform * transform))
-        return cell
-
-    def cuts(self, via, x0, y0, x1, y1, enclosure=None):
-        size, space, default = CUTS[via]
-        enclosure = default if enclosure is None else enclosure
-        x0, x1 = min(x0, x1) + enclosure, max(x0, x1) - enclosure
-        y0, y1 = min(y0, y1) + enclosure, max(y0, y1) - enclosure
-        pitch = size + space
-        columns = int((x1 - x0 - size) / pitch + 1e-6) + 1
-        rows = int((y1 - y0 - size) / pitch + 1e-6) + 1
-        if columns < 1 or rows < 1 or x1 - x0 < size - 1e-6 or y1 - y0 < size - 1e-6:
-            raise ValueError(f"no room for {via} in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
-        start_x = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
-        start_y = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
-        for column in range(columns):
-            for row in range(rows):
-                left = start_x + column * pitch
-                bottom = start_y + row * pitch
-                self.box(via, left, bottom, left + size, bottom + size)
-        return columns * rows
-
-    def stack(self, low, high, x0, y0, x1, y1):
-        """Metal from layer low to layer high over one rectangle, with cut arrays."""
-        first, last = STACK.index(low), STACK.index(high)
-        for index in range(first, last + 1):
-            self.box(STACK[index], x0, y0, x1, y1)
-        for index in range(first, last):
-            self.cuts(VIA_UP[STACK[index]], x0, y0, x1, y1)
-
-
-def snap(value, grid=0.005):
-    return round(value / grid) * grid
-
-
-def um(value):
-    return f"{value:g}u"
+        super().__init__(layout, top, transform)
 
 
 # ----------------------------------------------------------------------------

@@ -6,9 +6,13 @@
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lshift.py
 # The kit's PCell library SG13_dev is only registered inside klayout itself.
 
+import sys
 from pathlib import Path
 
 import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit_shapes import CUTS, LAYERS, Drawing, new_cell, um  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Parameters
@@ -62,18 +66,6 @@ RAIL_WIDTH     = 0.6       # um, vss and vdd_lv
 CELL_END       = 0.8       # um, beyond the last device
 
 OUTPUT = Path(__file__).resolve().parent.parent / "build" / "gds" / "gilrung_lshift.gds"
-
-# ----------------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------------
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Metal2": (10, 0), "Metal3": (30, 0), "Via1": (19, 0), "Via2": (29, 0),
-    "NWell": (31, 0), "ThickGateOx": (44, 0),
-}
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25)}
-CUT = {"Cont": 0.16, "Via1": 0.19, "Via2": 0.19}
 
 # ----------------------------------------------------------------------------
 # Floor plan
@@ -144,41 +136,19 @@ INNER_LABELS = ("x", "y")
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-class Cell:
+class Cell(Drawing):
 
     def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell(name)
-
-    def box(self, layer, x0, y0, x1, y1):
-        shape = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(shape)
-        return shape
-
-    def label(self, layer, text, x, y):
-        self.top.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(text, x, y))
+        super().__init__(*new_cell(name))
 
     def cut(self, layer, x, y):
-        half = CUT[layer] / 2
+        half = CUTS[layer][0] / 2
         self.box(layer, x - half, y - half, x + half, y + half)
-
-    def pcell(self, name, params, x, y):
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"PCell {name} not found in SG13_dev")
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-        return cell
 
     def boxes(self, cell, layer, x, y):
         region = db.Region(cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer])))
         found = {polygon.bbox().to_dtype(self.layout.dbu).moved(x, y) for polygon in region.each()}
         return sorted(found, key=lambda box: (box.left, box.bottom))
-
-
-def um(value):
-    return f"{value:g}u"
 
 
 def tall(name):
@@ -200,7 +170,7 @@ def place(cell, name, x, floor, nmos):
     kind, width, length, fingers = SIZES[name]
     finger = tall(name)
     y = floor - finger if nmos else floor
-    pcell = cell.pcell(kind, {"w": um(width), "l": um(length), "ng": str(fingers)}, x, y)
+    pcell = cell.pcell(kind, {"w": um(width), "l": um(length), "ng": str(fingers)}, db.DCplxTrans(x, y))
     strips = [box for box in cell.boxes(pcell, "Metal1", x, y)
               if box.width() < 0.2 and abs(box.height() - finger) < 0.01]
     gates = [box for box in cell.boxes(pcell, "GatPoly", x, y) if box.height() > finger]
@@ -364,20 +334,20 @@ def build():
 
     # rails
     cell.box("Metal1", 0.0, 0.0, length, RAIL_WIDTH)
-    cell.pcell("ptap1", {"w": um(length - 0.2), "l": "0.4u"}, 0.1, 0.1)
+    cell.pcell("ptap1", {"w": um(length - 0.2), "l": "0.4u"}, db.DCplxTrans(0.1, 0.1))
     cell.box("Metal1", 0.0, vdd_rail[0], length, vdd_rail[1])
     cell.box("Metal2", 0.0, lv_rail[0], length, lv_rail[1])
 
     # vdd well and its tie under the vdd rail, the tie 0.7 um inside the well
     # at its ends because it lies in the oxide region (NW.e1)
     first = p_devices[P_ROW[1][0]]["activ"]
-    cell.pcell("ntap1", {"w": um(length - 0.8 - first.left), "l": "1u"}, first.left, ntap[0])
+    cell.pcell("ntap1", {"w": um(length - 0.8 - first.left), "l": "1u"}, db.DCplxTrans(first.left, ntap[0]))
     cell.box("NWell", first.left - 0.7, p_floor - 0.62, length - 0.1, ntap[1] + 0.7)
 
     # vdd_lv well, its tie and the riser to the vdd_lv rail
     thin_p = p_devices[P_ROW[0][0]]
     source = thin_p["strips"][0]
-    cell.pcell("ntap1", {"w": "1u", "l": um(tall("xinvp"))}, tie_x, p_floor)
+    cell.pcell("ntap1", {"w": "1u", "l": um(tall("xinvp"))}, db.DCplxTrans(tie_x, p_floor))
     cell.box("NWell", tie_x - 0.24, p_floor - 0.31, thin_p["activ"].right + 0.31,
              p_floor + tall("xinvp") + 0.31)
     bar = cell.box("Metal1", tie_x + 0.08, p_floor + 0.5, source.right, p_floor + 1.5)

@@ -6,9 +6,13 @@
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/power.py
 # The kit's PCell library SG13_dev is only registered inside klayout itself.
 
+import sys
 from pathlib import Path
 
 import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit_shapes import Drawing, new_cell, um  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Parameters
@@ -47,30 +51,6 @@ ROW_Y           = 13.2      # um, Activ bottom of every device in the row
 NMOS_X          = 36.0      # um, first NMOS
 
 OUTPUT = Path(__file__).resolve().parent.parent / "build" / "gds" / "gilrung_power.gds"
-
-# ----------------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------------
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-}
-TEXT = {"Metal2": (10, 25)}
-
-# cut size, cut space in arrays, enclosure by the metal on either side
-CUTS = {
-    "Cont":    (0.16, 0.20, 0.07),
-    "Via1":    (0.19, 0.29, 0.06),
-    "Via2":    (0.19, 0.29, 0.06),
-    "Via3":    (0.19, 0.29, 0.06),
-    "Via4":    (0.19, 0.29, 0.06),
-    "TopVia1": (0.42, 0.42, 0.45),
-}
-STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIA_UP = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 
 # ----------------------------------------------------------------------------
 # Floor plan
@@ -119,77 +99,18 @@ LABELS = [("drain", "vdd"), ("drain", "lv_low"), ("drain", "sleep_b"), ("drain",
           ("gate", "vdd_lv"), ("gate", "asleep")]
 
 
-def um(value):
-    return f"{value:g}u"
-
-
-def snap(value, grid=0.005):
-    return round(value / grid) * grid
 
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-class Block:
+class Block(Drawing):
     def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell("gilrung_power")
+        super().__init__(*new_cell("gilrung_power"))
         self.reach = {}
         self.risers = dict(RISERS)
         self.devices = 0
-
-    def box(self, layer, x0, y0, x1, y1):
-        shape = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(shape)
-        return shape
-
-    def label(self, layer, text, x, y):
-        self.top.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(text, x, y))
-
-    def pcell(self, name, params, transform):
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"PCell {name} not found in SG13_dev")
-        self.top.insert(db.DCellInstArray(cell.cell_index(), transform))
-        return cell
-
-    def shapes(self, cell, transform, layer):
-        region = db.Region(cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer])))
-        found = [transform * polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()]
-        return sorted(found, key=lambda box: (box.left, box.bottom))
-
-    def extent(self, cell, transform, layer):
-        region = db.Region(cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer])))
-        return transform * region.bbox().to_dtype(self.layout.dbu)
-
-    def cuts(self, via, x0, y0, x1, y1, enclosure=None):
-        size, space, default = CUTS[via]
-        enclosure = default if enclosure is None else enclosure
-        x0, x1 = min(x0, x1) + enclosure, max(x0, x1) - enclosure
-        y0, y1 = min(y0, y1) + enclosure, max(y0, y1) - enclosure
-        if x1 - x0 < size - 1e-6 or y1 - y0 < size - 1e-6:
-            raise ValueError(f"no room for {via} in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
-        pitch = size + space
-        columns = int((x1 - x0 - size) / pitch + 1e-6) + 1
-        rows = int((y1 - y0 - size) / pitch + 1e-6) + 1
-        start_x = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
-        start_y = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
-        for column in range(columns):
-            for row in range(rows):
-                left = start_x + column * pitch
-                bottom = start_y + row * pitch
-                self.box(via, left, bottom, left + size, bottom + size)
-
-    def stack(self, low, high, x0, y0, x1, y1):
-        """Metal from layer low to layer high over one rectangle, with cut arrays."""
-        first, last = STACK.index(low), STACK.index(high)
-        for index in range(first, last + 1):
-            self.box(STACK[index], x0, y0, x1, y1)
-        for index in range(first, last):
-            self.cuts(VIA_UP[STACK[index]], x0, y0, x1, y1)
 
     def touch(self, channel, net, x):
         self.reach.setdefault((channel, net), []).append(x)

@@ -6,9 +6,13 @@
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/testmux.py
 # The kit's PCell library SG13_dev is only registered inside klayout itself.
 
+import sys
 from pathlib import Path
 
 import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit_shapes import Drawing, new_cell, um  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Parameters
@@ -41,22 +45,6 @@ RESISTOR_Y     = 0.0       # um, bottom of the resistor body
 OUTPUT = Path(__file__).resolve().parent.parent / "build" / "gds" / "gilrung_testmux.gds"
 
 # ----------------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------------
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-}
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25)}
-
-# cut size, cut space in arrays, enclosure by the metal on either side
-CUTS = {
-    "Cont": (0.16, 0.20, 0.07),
-    "Via1": (0.19, 0.29, 0.06),
-}
-
-# ----------------------------------------------------------------------------
 # Floor plan
 # ----------------------------------------------------------------------------
 # One row, left to right: substrate tie, tap NMOS, output NMOS, and the
@@ -76,67 +64,17 @@ ROW = [
 ]
 
 
-def um(value):
-    return f"{value:g}u"
-
-
-def snap(value, grid=0.005):
-    return round(value / grid) * grid
 
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-class Block:
+class Block(Drawing):
     def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell("gilrung_testmux")
+        super().__init__(*new_cell("gilrung_testmux"))
         self.devices = 0
 
-    def box(self, layer, x0, y0, x1, y1):
-        shape = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(shape)
-        return shape
-
-    def label(self, layer, text, x, y):
-        self.top.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(text, x, y))
-
-    def pcell(self, name, params, transform):
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"PCell {name} not found in SG13_dev")
-        self.top.insert(db.DCellInstArray(cell.cell_index(), transform))
-        return cell
-
-    def shapes(self, cell, transform, layer):
-        region = db.Region(cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer])))
-        found = [transform * polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()]
-        return sorted(found, key=lambda box: (box.left, box.bottom))
-
-    def extent(self, cell, transform, layer):
-        region = db.Region(cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer])))
-        return transform * region.bbox().to_dtype(self.layout.dbu)
-
-    def cuts(self, via, x0, y0, x1, y1, enclosure=None):
-        size, space, default = CUTS[via]
-        enclosure = default if enclosure is None else enclosure
-        x0, x1 = min(x0, x1) + enclosure, max(x0, x1) - enclosure
-        y0, y1 = min(y0, y1) + enclosure, max(y0, y1) - enclosure
-        if x1 - x0 < size - 1e-6 or y1 - y0 < size - 1e-6:
-            raise ValueError(f"no room for {via} in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
-        pitch = size + space
-        columns = int((x1 - x0 - size) / pitch + 1e-6) + 1
-        rows = int((y1 - y0 - size) / pitch + 1e-6) + 1
-        start_x = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
-        start_y = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
-        for column in range(columns):
-            for row in range(rows):
-                left = start_x + column * pitch
-                bottom = start_y + row * pitch
-                self.box(via, left, bottom, left + size, bottom + size)
 
 
 # ----------------------------------------------------------------------------

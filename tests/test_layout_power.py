@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+import layout_sizes
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "power.py"
 NETLIST = ROOT / "netlist" / "gilrung_power.spice"
@@ -30,29 +32,6 @@ DRAWN = {
     "xsleepp": ("SLEEP_P_WIDTH",  "P_LENGTH",     "FINGERS"),
 }
 
-# SPICE suffix to um
-SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3}
-
-
-def parameter(name):
-    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", SCRIPT.read_text(), flags=re.MULTILINE)
-    assert len(found) == 1, f"{SCRIPT.name}: {len(found)} definitions of {name}"
-    return float(found[0])
-
-
-def micron(text):
-    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([mun]?)", text, flags=re.IGNORECASE)
-    assert match, f"{text} is not a plain size"
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
-
-
-def instance(name):
-    """w and l in um and ng of one schematic line."""
-    lines = re.findall(rf"^{name}\s.*$", NETLIST.read_text(), flags=re.MULTILINE)
-    assert len(lines) == 1, f"{NETLIST.name}: {len(lines)} lines for {name}"
-    sizes = dict(re.findall(r"\b(w|l|ng)=(\S+)", lines[0]))
-    return {"w": micron(sizes["w"]), "l": micron(sizes["l"]), "ng": int(sizes.get("ng", 1))}
-
 
 def test_every_device_is_drawn():
     names = re.findall(r"^(x\w+)\s", NETLIST.read_text(), flags=re.MULTILINE)
@@ -69,8 +48,8 @@ def test_every_size_parameter_draws_a_device():
 @pytest.mark.parametrize("name", sorted(DRAWN))
 def test_sizes_match(name):
     width, length, fingers = DRAWN[name]
-    schematic = instance(name)
-    assert parameter(width) == pytest.approx(schematic["w"], abs=1e-9)
-    assert parameter(length) == pytest.approx(schematic["l"], abs=1e-9)
-    assert (int(parameter(fingers)) if fingers else 1) == schematic["ng"]
+    schematic = layout_sizes.instance(NETLIST, name)
+    assert layout_sizes.parameter(SCRIPT, width) == pytest.approx(schematic["w"], abs=1e-9)
+    assert layout_sizes.parameter(SCRIPT, length) == pytest.approx(schematic["l"], abs=1e-9)
+    assert (int(layout_sizes.parameter(SCRIPT, fingers)) if fingers else 1) == schematic["ng"]
 
