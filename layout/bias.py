@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit_shapes import Drawing, new_cell, LAYERS, um  # noqa: E402
+from kit_shapes import Channels, LAYERS, um  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Parameters
@@ -102,33 +102,19 @@ TRICKLE_ROWS = [
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-class Block(Drawing):
+class Block(Channels):
     def __init__(self):
-        super().__init__(*new_cell("gilrung_bias"))
-        self.reach = {}
+        super().__init__("gilrung_bias", (GATE_BASE, GATE_TRACKS), (DRAIN_BASE, DRAIN_TRACKS),
+                         TRACK_PITCH, TRACK_WIDTH, LINE_WIDTH)
         self.risers = dict(RISERS)
-        self.devices = 0
 
-    def touch(self, channel, net, x):
-        self.reach.setdefault((channel, net), []).append(x)
-
-    def track(self, channel, net):
-        base, names = (GATE_BASE, GATE_TRACKS) if channel == "gate" else (DRAIN_BASE, DRAIN_TRACKS)
-        bottom = base + names.index(net) * TRACK_PITCH
-        return bottom, bottom + TRACK_WIDTH
-
-    # A Metal1 line from y to the net's track, with its Via1 on the track.
     # The dummy gates end on the tie rail itself.
     def line(self, channel, net, x, y):
-        half = LINE_WIDTH / 2
         if channel == "gate" and net == "vss":
+            half = LINE_WIDTH / 2
             self.box("Metal1", x - half, RAIL_Y + 0.5, x + half, y)
             return
-        low, high = self.track(channel, net)
-        far = low if channel == "gate" else high
-        self.box("Metal1", x - half, far, x + half, y)
-        self.cuts("Via1", x - half, low, x + half, high, 0.03)
-        self.touch(channel, net, x)
+        super().line(channel, net, x, y)
 
 
 # ----------------------------------------------------------------------------

@@ -115,3 +115,40 @@ class Drawing:
             self.box(STACK[index], x0, y0, x1, y1)
         for index in range(first, last):
             self.cuts(VIA_UP[STACK[index]], x0, y0, x1, y1)
+
+
+# ----------------------------------------------------------------------------
+# Track channels
+# ----------------------------------------------------------------------------
+# A gate channel below a device row and a drain channel above it, each a set
+# of Metal2 tracks in a fixed order. Every strip or gate reaches its net's
+# track by a Metal1 line and a Via1, and the channel remembers where each net
+# was reached, so that the script can join a net's two tracks and label it.
+
+class Channels(Drawing):
+
+    def __init__(self, name, gate, drain, pitch, track_width, line_width):
+        super().__init__(*new_cell(name))
+        self.bases = {"gate": gate[0], "drain": drain[0]}
+        self.names = {"gate": gate[1], "drain": drain[1]}
+        self.pitch = pitch
+        self.track_width = track_width
+        self.line_width = line_width
+        self.reach = {}
+        self.devices = 0
+
+    def touch(self, channel, net, x):
+        self.reach.setdefault((channel, net), []).append(x)
+
+    def track(self, channel, net):
+        bottom = self.bases[channel] + self.names[channel].index(net) * self.pitch
+        return bottom, bottom + self.track_width
+
+    def line(self, channel, net, x, y):
+        """A Metal1 line from y to the net's track, with its Via1 on the track."""
+        half = self.line_width / 2
+        low, high = self.track(channel, net)
+        far = low if channel == "gate" else high
+        self.box("Metal1", x - half, far, x + half, y)
+        self.cuts("Via1", x - half, low, x + half, high, 0.03)
+        self.touch(channel, net, x)
