@@ -925,3 +925,13 @@ extracted and these loads in place, the supply-order bench at tt read
 the supply_order bench at tt, 2026-12-26). The row already misses its 1 uA
 at ss_cold and stays listed. The cause of the rise within the extracted
 blocks was not traced.
+
+9.7 Supply order and start-up at the crossings
+----------------------------------------------
+With every block extracted, ``make crossings`` of revision 4ba2111 read the
+VREF current on the 1 us VDD ramp at 1.7 to 2.4 uA at the cold crossings,
+against 1.1 to 1.4 uA with schematic blocks, and out on the 1 ms ramp at
+ss, 125 C with fast passives at 12.16 mV against 11.54 mV. The startup bench
+at sf, 3.6 V, 1.08 V and -40 C stopped on the 1 us ramp with a timestep too
+small at 1.39 us at the reference's gate node, while its 1 ms ramp read
+2.25 us. None of the three was mended, and each is listed.
