@@ -23,11 +23,17 @@ all: check
 DRAWN := ladder bias lshift testmux buffer power
 
 # The GDS is rebuilt every time, because a patched copy of a script must
-# never meet a GDS drawn from the clean one.
+# never meet a GDS drawn from the clean one. Each KLayout run gets a temporary
+# folder of its own, because the kit's PCell library writes its preprocessed
+# modules there under fixed names, and KLayout runs of patched copies that
+# signoff builds at the same time removed each other's files.
 layout:
 	@for block in $(DRAWN); do \
 	  echo "$(KLAYOUT) -zz -r layout/$$block.py"; \
-	  $(KLAYOUT) -zz -r layout/$$block.py || exit 1; \
+	  scratch=$$(mktemp -d) || exit 1; \
+	  TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/$$block.py; status=$$?; \
+	  rm -rf "$$scratch"; \
+	  [ $$status -eq 0 ] || exit 1; \
 	done
 
 layout-png: layout
