@@ -132,105 +132,105 @@ configuration.
      - 0.046 LSB
      - 0.051 LSB
      - ff_hot, -40 C
-     - extracted ladder, logic stand-in
+     - extracted blocks, logic stand-in
    * - dnl_mismatch
      - DNL at the ladder output, 30 mismatch samples per corner
      - at most 0.5 LSB
      - 0.202 LSB
      - 0.207 LSB
      - ss_cold, sample 28
-     - extracted ladder, logic stand-in
+     - extracted blocks, logic stand-in
    * - dnl_tight
      - DNL, stretch
      - at most 0.25 LSB
      - 0.046 LSB
      - 0.051 LSB
      - ff_hot, -40 C
-     - extracted ladder, logic stand-in
+     - extracted blocks, logic stand-in
    * - dnl_tight_mismatch
      - DNL under mismatch, stretch
      - at most 0.25 LSB
      - 0.202 LSB
      - 0.207 LSB
      - ss_cold, sample 28
-     - extracted ladder, logic stand-in
+     - extracted blocks, logic stand-in
    * - inl
      - INL at out, endpoint fit over codes 48 to 255, -40 and 125 C
      - at most 1 LSB
      - 0.083 LSB
      - 0.090 LSB
      - ff_hot, -40 C
-     - extracted ladder, logic stand-in
+     - extracted blocks, logic stand-in
    * - offset
      - Offset at code 48, untrimmed, 30 mismatch samples per corner
      - -15 to 15 mV
-     - -3.99 mV
-     - -4.59 mV
-     - ff_hot, sample 21
-     - extracted ladder, logic stand-in
+     - 3.86 mV
+     - -4.25 mV
+     - ff_hot, sample 9
+     - extracted blocks, logic stand-in
    * - settle
      - Settling to 0.5 LSB, code 48 to 255, 10 pF
      - at most 1.5 us
-     - 0.380 us
-     - 0.532 us
+     - 0.376 us
+     - 0.527 us
      - ss_cold
-     - extracted ladder, logic in transistors
+     - extracted blocks, logic in transistors
    * - pm
      - Buffer phase margin into 10 pF
      - at least 55 deg
-     - 79.4 deg
-     - 77.6 deg
+     - 78.9 deg
+     - 77.1 deg
      - ff_hot
-     - schematic
+     - extracted bias and buffer
    * - startup
      - Reference ready after a 1 us or 1 ms VDD ramp
      - at most 20 us
-     - 2.70 us
-     - 2.70 us
+     - 2.76 us
+     - 2.76 us
      - tt, 1 us ramp
-     - schematic
+     - extracted bias and buffer
    * - pad
      - Pad against out, code 255 from the sequencer, 125 C
      - at most 0.25 LSB
      - 0.134 LSB
      - 0.159 LSB
      - ss_cold, 125 C
-     - extracted ladder, logic in d_cosim
+     - extracted blocks, logic in d_cosim
    * - current
      - Current from VDD and VREF at code 128
      - at most 250 uA
      - 140.4 uA
-     - 
+     -
      - tt only
-     - extracted ladder, logic in transistors
+     - extracted blocks, logic in transistors
    * - psrr
      - Supply rejection at 100 kHz, stretch
      - at least 40 dB
      - 77.2 dB
-     - 77.0 dB
+     - 77.1 dB
      - ff_hot
-     - extracted ladder, logic in transistors
+     - extracted blocks, logic in transistors
    * - function_tt
      - Output against code times VREF/256, eight codes
      - at most 15 mV
      - 0.71 mV
-     - 
+     -
      - tt only
-     - extracted ladder, logic in transistors
+     - extracted blocks, logic in transistors
    * - function
      - The same at every corner
      - at most 15 mV
      - 0.71 mV
      - 1.01 mV
      - ff_hot
-     - extracted ladder, logic in transistors
+     - extracted blocks, logic in transistors
    * - model_inl
      - Largest per-code INL difference, model against transistors
      - at most 0.2 LSB
      - 0.0062 LSB
      - 0.0433 LSB
      - ff_hot
-     - model against extracted ladder, logic in transistors
+     - model against extracted blocks, logic in transistors
    * - seq_bench
      - Sequencer bench failures
      - 0
@@ -269,122 +269,122 @@ configuration.
    * - lshift_toggle
      - Own: level-shifter toggle, VDD 3.6 V, VDD_LV 1.08 V, -40 C
      - at most 20 ns
-     - 5.65 ns
-     - 6.50 ns
+     - 6.06 ns
+     - 6.96 ns
      - ss_cold
-     - schematic, extracted ladder as load
+     - extracted shifter, extracted ladder as load
    * - pm_test
      - Own: phase margin in test mode, test path and pad
      - at least 45 deg
-     - 78.8 deg
-     - 77.5 deg
+     - 78.4 deg
+     - 77.0 deg
      - ff_hot
-     - schematic
+     - extracted bias, buffer and test mux
    * - dnl_logic
      - Own: DNL with the synthesised sequencer in the macro
      - at most 0.5 LSB
      - 0.045 LSB
      - 0.048 LSB
      - ff_hot
-     - extracted ladder, logic in transistors
+     - extracted blocks, logic in transistors
    * - inl_logic
      - Own: INL with the synthesised sequencer in the macro
      - at most 1 LSB
      - 0.082 LSB
      - 0.082 LSB
      - tt
-     - extracted ladder, logic in transistors
+     - extracted blocks, logic in transistors
    * - vref_dip
      - Own: largest excursion of the VREF pin, 48 to 255 and 127 to 128
      - at most 60 mV
-     - 24.5 mV
-     - 24.5 mV
+     - 24.1 mV
+     - 24.1 mV
      - tt
-     - extracted ladder, logic in transistors
+     - extracted blocks, logic in transistors
    * - switch_overlap
      - Own: current through both switches of a leg at once
      - at most 10 uA
      - 0.0015 uA
      - 0.60 uA
      - ff_hot
-     - extracted ladder, logic in transistors
+     - extracted blocks, logic in transistors
    * - supply_order_vref
      - Own: VREF current with VDD and VDD_LV at 0 V
      - at most 1 uA
-     - 46 pA
+     - 47 pA
      - 75 nA
      - ff_hot
-     - extracted ladder, logic in transistors
+     - extracted blocks, logic in transistors
    * - supply_order_out
      - Own, largest out over each of three supply sequences
      - at most 10 mV
-     - 5.71 mV
-     - 8.80 mV
+     - 6.50 mV
+     - 8.93 mV
      - ff_hot, 1 ms VDD ramp
-     - extracted ladder, logic in transistors
+     - extracted blocks, logic in transistors
    * - supply_order_current
      - Own, largest VREF current drawn over each sequence
      - at most 1 uA
-     - 0.651 uA
-     - 1.004 uA
+     - 0.872 uA
+     - 1.833 uA
      - ss_cold, 1 us VDD ramp, missed, listed
-     - extracted ladder, logic in transistors
+     - extracted blocks, logic in transistors
    * - pd_current
      - Own, VDD plus VREF current in power-down
      - at most 1 uA
-     - 0.079 uA
-     - 0.158 uA
+     - 0.078 uA
+     - 0.154 uA
      - ff_hot
-     - extracted ladder, logic in transistors
+     - extracted blocks, logic in transistors
    * - pd_current_hot
      - Own, the same at 125 C
      - at most 1 uA
-     - 0.086 uA
-     - 0.158 uA
+     - 0.085 uA
+     - 0.154 uA
      - ff_hot
-     - extracted ladder, logic in transistors
+     - extracted blocks, logic in transistors
    * - pd_out
      - Own, out in power-down, 10 pF
      - at most 10 mV
      - 0.00002 mV
-     - 0.00047 mV
+     - 0.00034 mV
      - ff_hot
-     - extracted ladder, logic in transistors
+     - extracted blocks, logic in transistors
    * - wake
      - Own, pd falling to out within 0.5 LSB, code 255
      - at most 5 us
      - 0.225 us
-     - 0.239 us
+     - 0.241 us
      - ss_cold
-     - extracted ladder, logic in transistors
+     - extracted blocks, logic in transistors
    * - tap
      - Own, pad against vdac through the tap, code 255, 125 C
      - at most 0.25 LSB
      - 0.134 LSB
      - 0.159 LSB
      - ss_cold
-     - extracted ladder, logic stand-in
+     - extracted blocks, logic stand-in
    * - power_detect
      - Own, lv_low from VDD = 1 V, 1 us and 1 ms ramps
      - at least 90 %
-     - 99.86 %
-     - 99.84 %
+     - 99.91 %
+     - 99.91 %
      - ss_cold, 1 us ramp
-     - detector schematic
+     - extracted detector
    * - power_threshold
      - Own, VDD_LV that releases lv_low
      - 0.5 to 0.9 V
      - 0.742 V
      - 0.606 and 0.809 V
      - ff_hot and ss_cold
-     - detector schematic
+     - extracted detector
    * - power_release
      - Own, lv_low with VDD_LV up, 3.6 V, 1.08 V, -40 C
      - at most 10 mV
-     - 0.0000003 mV
-     - 0.0000075 mV
+     - 0.0000001 mV
+     - 0.0000023 mV
      - ff_hot
-     - detector schematic
+     - extracted detector
    * - ladder_dnl
      - Drawn ladder alone: DNL, -40 and 125 C
      - at most 0.5 LSB
@@ -434,8 +434,10 @@ DNL limit  Yield            Samples within
 
 The curves below were simulated by ``make curves`` (``doc/plot_curves.py``),
 which runs each bench afresh through ``signoff sim`` and draws what it
-printed. Each picture names the runs that drew it. Every whole-DAC curve
-simulates the extracted ladder with the other blocks as schematics.
+printed. Each picture names the runs that drew it. The curves were drawn
+while only the ladder was drawn, so every whole-DAC curve simulates the
+extracted ladder with the other blocks as schematics. They were not redrawn
+from the extracted blocks.
 
 DNL at the ladder output and INL at the buffered output are shown below at
 tt, 27 C, and at ff_hot, -40 C, the corner where both are largest.
@@ -663,18 +665,22 @@ macro has no outline and the nets between blocks carry estimated wire loads.
 ===============
 
 Every figure in the table of section 5 comes from one ``.ci/run`` from a
-clean clone with an empty HOME on 2026-12-26 (revision 04d630c, 82.4
-minutes on 8 cores shared with other work, SIGNOFF PASS for the ladder's
-configuration and SIGNOFF OPEN for the whole DAC's, whose open items are
-listed). The run built the ladder layout, the
-model, the sequencer's synthesis and its flow from source,
-then ran ``signoff run`` on both configurations. ``signoff/gilrung.toml``
+clean clone with an empty HOME on 2026-12-26 (revision 31ffc29, 71.9
+minutes on 8 cores, SIGNOFF PASS for each drawn block's configuration, and
+SIGNOFF FAIL for the whole DAC's in its faults check alone, see below). The
+run drew and extracted every analog block, built the model, the
+sequencer's synthesis and its flow from source, then ran ``signoff run`` on
+every configuration. ``signoff/gilrung.toml``
 (kind models) holds every row of the specification and the own rows at the
 corners tt (3.3 V, 1.2 V, 27 C), ss_cold (ss, 2.7 V, 1.08 V, -40 C, slow
 passives) and ff_hot (ff, 3.6 V, 1.32 V, 125 C, fast passives), with 30
 fixed-seed mismatch samples per corner where matching matters.
-``signoff/gilrung_ladder.toml`` (kind analog) checks the drawn ladder's DRC,
-LVS and extraction and holds it to its own rows. The circuit behind each
+``signoff/gilrung_ladder.toml`` and one configuration for each other drawn
+block (kind analog) check its DRC, LVS and extraction and hold it to its
+own rows: ladder_dnl, pm on the buffer alone, startup on the reference
+alone, lshift_toggle, power_detect and the test path resistance, with the
+tie distance, wide-metal spacing, labels and, for the buffer and the
+reference, the centroid distance of their matched devices. The circuit behind each
 bench is listed below.
 
 ============  =====================================================================
@@ -695,8 +701,8 @@ power         Logic-supply detector alone, VDD and VDD_LV ramps
 current       Whole DAC at code 128, synthesised sequencer in transistors
 psrr          Whole DAC, VDD to out at 100 kHz, synthesised sequencer
 function      Whole DAC, eight codes through the synthesised mux
-loop          Buffer with its bias in its unity-gain loop, schematics
-startup       Reference and buffer, VDD ramps, schematics
+loop          Buffer with its bias in its unity-gain loop
+startup       Reference and buffer, VDD ramps
 lshift        One level shifter with its switch load, from a stdcell buffer
 model         Block runs, Verilog-A model, and the macro with the synthesised
               sequencer over 256 codes
@@ -704,10 +710,10 @@ sequencer     Sequencer RTL in d_cosim around the ideal model, and Icarus alone
 flow          Reports of the kit's stock OpenROAD flow on the sequencer
 ============  =====================================================================
 
-Every whole-DAC bench simulates the ladder's merged extraction, in which
-the parallel fingers of each switch are one device (Gilrung design notes,
-section 4.8), with the level shifters, detector, bias, buffer and test mux as
-schematics. The dc bench runs a stand-in for the sequencer, one
+Every bench simulates the merged extraction of every analog block, in which
+the parallel fingers of each device are one device (Gilrung design notes,
+section 4.8). The nets between blocks carry estimated wire loads in the top
+netlist, because the blocks are not yet assembled. The dc bench runs a stand-in for the sequencer, one
 sg13g2_nor2b_1 for each code bit, because the synthesised netlist made each
 of its 96 sweeps four to ten times as long and CI would pass its time
 limit. This is listed as open. The model bench sweeps the macro with the
@@ -715,19 +721,27 @@ synthesised netlist over every code at every corner in its place (own rows
 dnl_logic and inl_logic).
 
 Planted faults, each a patch applied to a copy, must turn a passing row
-into a failing one. Their results in the same run are given below.
+into a failing one. A fault on a drawn block patches its layout script with
+its schematic and rebuilds the extraction. Their results in the same run are
+given below. The builds of three faults failed there, because the KLayout
+runs of patched copies built at the same time removed each other's
+temporary files of the kit's PCell library. Each KLayout run now has a
+temporary folder of its own, and those three were then rebuilt at the same
+time and run on one bench at one corner each (``signoff sim``, 2026-12-26),
+with no full ``.ci/run`` since.
 
-====================  ==========================================  =============================================
+====================  ==========================================  ==============================================
 Fault                 Slip                                        Result
-====================  ==========================================  =============================================
-startup_leg_open      start-up leg left open                      caught by startup, 48.3 us at ss_cold, 1 ms
-trickle_cut_inverted  trickle cut's gate on sleep_b               caught by startup, 46.8 us at ss_cold, 1 ms
-miller_cap_slip       Miller capacitor at four times its area     caught by settle, 2.04 us at ss_cold
-lshift_pulldown_weak  latch pull-downs sized at typical supplies  caught by lshift_toggle, 28.8 ns at ss_cold
+====================  ==========================================  ==============================================
+startup_leg_open      start-up leg left open                      build failed in CI; startup 25.8 us at tt, 1 ms
+trickle_cut_inverted  trickle cut's gate on sleep_b               build failed in CI; startup 23.6 us at tt, 1 ms
+miller_cap_slip       Miller capacitor at four times its area     build failed in CI; settle 2.04 us at ss_cold
+lshift_pulldown_weak  latch pull-downs sized at typical supplies  caught by lshift_toggle, 31.8 ns at ss_cold
 seq_turn_repeat       255 held for a second edge at the turn      caught by seq_bench, 261 failures
-link_track_narrow     TopMetal1 link tracks at minimum width      caught by leg_spread
+link_track_narrow     TopMetal1 link tracks at minimum width      caught by leg_spread, 2.26 ohm
+pair_side_by_side     buffer input pair drawn side by side        caught by pair_centroid, 8.72 um
 pd_kick_unclamped     start-up kick without its sleep clamp       not caught, listed
-====================  ==========================================  =============================================
+====================  ==========================================  ==============================================
 
 The Miller fault also moves the model's fitted slew rate from 3.23 to
 0.92 V/us at tt and from 2.20 to 0.62 V/us at ss_cold, in runs of the model

@@ -169,58 +169,58 @@ within 0.5 LSB of code 255.
 The table below gives the worst figure of each row over the corners tt
 (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, slow passives) and ff_hot (ff,
 3.6 V, 125 C, fast passives), at the temperatures, ramps and mismatch samples
-that each row names. Every whole-DAC figure simulates the ladder's merged
-extraction (capacitance only, parallel fingers merged) with the level
-shifters, bias, buffer and test mux as transistor schematics, and the logic
-in the form that section 7 gives for its bench. signoff prints such rows as
-"met on the schematic", because part of the circuit is still schematic. The
-loop and startup rows simulate only schematic blocks, and the power rows
-the detector alone. All figures, the typical column included, were made by
-one `.ci/run` from a clean clone with an empty HOME on 2026-12-26 at revision
-04d630c (section 5), which ended with SIGNOFF PASS for the ladder's
-configuration and SIGNOFF OPEN for the whole DAC's, whose open items are all
-in `signoff/pending`. The `.ci/run` of revision f39be92, which differs from
-04d630c in comments, documents and one fault's aim, gave the same figures.
+that each row names. Every figure simulates the merged extraction of every
+analog block (capacitance only, parallel fingers merged), with estimated
+wire loads on the nets between blocks, and the logic in the form that
+section 7 gives for its bench. signoff prints the rows whose benches hold
+stdcells from their SPICE netlists as "met on the schematic". The loop and
+startup rows simulate the reference and buffer, and the power rows the
+detector alone. All figures, the typical column included, were made by one
+`.ci/run` from a clean clone with an empty HOME on 2026-12-26 at revision
+31ffc29 (section 5). Every row met its limit there except
+supply_order_current, which is listed, so its spec check ended OPEN. Its
+faults check failed, because three planted faults could not be built
+(section 6).
 
 | Row | Limit | Typical | Worst | Where | Circuit | Status |
 |---|---|---|---|---|---|---|
-| dnl (ladder output, -40 and 125 C) | at most 0.5 LSB | 0.046 LSB | 0.051 LSB | ff_hot, -40 C | extracted ladder, logic stand-in | met |
-| dnl_mismatch (30 samples per corner) | at most 0.5 LSB | 0.202 LSB | 0.207 LSB | ss_cold, sample 28 | extracted ladder, logic stand-in | met |
-| dnl_tight (stretch) | at most 0.25 LSB | 0.046 LSB | 0.051 LSB | ff_hot, -40 C | extracted ladder, logic stand-in | met |
-| dnl_tight_mismatch (stretch) | at most 0.25 LSB | 0.202 LSB | 0.207 LSB | ss_cold, sample 28 | extracted ladder, logic stand-in | met |
-| inl (out, codes 48 to 255) | at most 1 LSB | 0.083 LSB | 0.090 LSB | ff_hot, -40 C | extracted ladder, logic stand-in | met |
-| offset (code 48, 30 samples per corner) | -15 to 15 mV | -3.99 mV | -4.59 mV | ff_hot, sample 21 | extracted ladder, logic stand-in | met |
-| settle (48 to 255, 10 pF) | at most 1.5 us | 0.380 us | 0.532 us | ss_cold | extracted ladder, logic in transistors | met |
-| pm (10 pF) | at least 55 deg | 79.4 deg | 77.6 deg | ff_hot | schematic | met |
-| startup (1 us and 1 ms ramps) | at most 20 us | 2.70 us | 2.70 us | tt, 1 us ramp | schematic | met |
-| pad (code 255 from the sequencer, 125 C) | at most 0.25 LSB | 0.134 LSB | 0.159 LSB | ss_cold, 125 C | extracted ladder, logic in d_cosim | met |
-| current (code 128) | at most 250 uA | 140.4 uA |  | tt only | extracted ladder, logic in transistors | met |
-| psrr (stretch, 100 kHz) | at least 40 dB | 77.2 dB | 77.0 dB | ff_hot | extracted ladder, logic in transistors | met |
-| function_tt | at most 15 mV | 0.71 mV |  | tt only | extracted ladder, logic in transistors | met |
-| function | at most 15 mV | 0.71 mV | 1.01 mV | ff_hot | extracted ladder, logic in transistors | met |
-| model_inl (largest per-code INL difference, codes 48 to 255) | at most 0.2 LSB | 0.0062 LSB | 0.0433 LSB | ff_hot | model against extracted ladder, logic in transistors | met |
+| dnl (ladder output, -40 and 125 C) | at most 0.5 LSB | 0.046 LSB | 0.051 LSB | ff_hot, -40 C | extracted blocks, logic stand-in | met |
+| dnl_mismatch (30 samples per corner) | at most 0.5 LSB | 0.202 LSB | 0.207 LSB | ss_cold, sample 28 | extracted blocks, logic stand-in | met |
+| dnl_tight (stretch) | at most 0.25 LSB | 0.046 LSB | 0.051 LSB | ff_hot, -40 C | extracted blocks, logic stand-in | met |
+| dnl_tight_mismatch (stretch) | at most 0.25 LSB | 0.202 LSB | 0.207 LSB | ss_cold, sample 28 | extracted blocks, logic stand-in | met |
+| inl (out, codes 48 to 255) | at most 1 LSB | 0.083 LSB | 0.090 LSB | ff_hot, -40 C | extracted blocks, logic stand-in | met |
+| offset (code 48, 30 samples per corner) | -15 to 15 mV | 3.86 mV | -4.25 mV | ff_hot, sample 9 | extracted blocks, logic stand-in | met |
+| settle (48 to 255, 10 pF) | at most 1.5 us | 0.376 us | 0.527 us | ss_cold | extracted blocks, logic in transistors | met |
+| pm (10 pF) | at least 55 deg | 78.9 deg | 77.1 deg | ff_hot | extracted bias and buffer | met |
+| startup (1 us and 1 ms ramps) | at most 20 us | 2.76 us | 2.76 us | tt, 1 us ramp | extracted bias and buffer | met |
+| pad (code 255 from the sequencer, 125 C) | at most 0.25 LSB | 0.134 LSB | 0.159 LSB | ss_cold, 125 C | extracted blocks, logic in d_cosim | met |
+| current (code 128) | at most 250 uA | 140.4 uA | | tt only | extracted blocks, logic in transistors | met |
+| psrr (stretch, 100 kHz) | at least 40 dB | 77.2 dB | 77.1 dB | ff_hot | extracted blocks, logic in transistors | met |
+| function_tt | at most 15 mV | 0.71 mV | | tt only | extracted blocks, logic in transistors | met |
+| function | at most 15 mV | 0.71 mV | 1.01 mV | ff_hot | extracted blocks, logic in transistors | met |
+| model_inl (largest per-code INL difference, codes 48 to 255) | at most 0.2 LSB | 0.0062 LSB | 0.0433 LSB | ff_hot | model against extracted blocks, logic in transistors | met |
 | seq_bench (failures) | 0 | 0 | 0 |  | model, RTL in d_cosim | met |
 | seq_reset (unknown output bits) | 0 | 0 | 0 |  | Icarus | met |
 | seq_setup (slow and fast, 5 % derate) | at least 0 ns |  | 19.19 ns | slow | routed sequencer | met |
 | seq_hold (slow and fast, 5 % derate) | at least 0 ns |  | 0.128 ns | fast | routed sequencer | met |
 | seq_route (routing, antenna and kit DRC) | 0 |  | 0 |  | routed sequencer | met |
-| lshift_toggle (own, 3.6 V, 1.08 V, -40 C) | at most 20 ns | 5.65 ns | 6.50 ns | ss_cold | schematic, extracted ladder as load | met |
-| pm_test (own, test path and pad) | at least 45 deg | 78.8 deg | 77.5 deg | ff_hot | schematic | met |
-| dnl_logic (own, ladder output) | at most 0.5 LSB | 0.045 LSB | 0.048 LSB | ff_hot | extracted ladder, logic in transistors | met |
-| inl_logic (own, out) | at most 1 LSB | 0.082 LSB | 0.082 LSB | tt | extracted ladder, logic in transistors | met |
-| vref_dip (own, VREF pin either way, 48 to 255 and 127 to 128) | at most 60 mV | 24.5 mV | 24.5 mV | tt | extracted ladder, logic in transistors | met |
-| switch_overlap (own, current through both switches of a leg) | at most 10 uA | 0.0015 uA | 0.60 uA | ff_hot | extracted ladder, logic in transistors | met |
-| supply_order_vref (own, VREF current with VDD and VDD_LV at 0 V) | at most 1 uA | 46 pA | 75 nA | ff_hot | extracted ladder, logic in transistors | met |
-| supply_order_out (own, largest out over each of three supply sequences) | at most 10 mV | 5.71 mV | 8.80 mV | ff_hot, 1 ms VDD ramp | extracted ladder, logic in transistors | met |
-| supply_order_current (own, largest VREF current drawn over each sequence) | at most 1 uA | 0.651 uA | 1.004 uA | ss_cold, 1 us VDD ramp | extracted ladder, logic in transistors | missed, listed |
-| pd_current (own, VDD plus VREF current in power-down) | at most 1 uA | 0.079 uA | 0.158 uA | ff_hot | extracted ladder, logic in transistors | met |
-| pd_current_hot (own, the same at 125 C) | at most 1 uA | 0.086 uA | 0.158 uA | ff_hot | extracted ladder, logic in transistors | met |
-| pd_out (own, out in power-down, 10 pF) | at most 10 mV | 0.00002 mV | 0.00047 mV | ff_hot | extracted ladder, logic in transistors | met |
-| wake (own, pd falling to out within 0.5 LSB, code 255) | at most 5 us | 0.225 us | 0.239 us | ss_cold | extracted ladder, logic in transistors | met |
-| tap (own, pad against vdac through the tap, code 255, 125 C) | at most 0.25 LSB | 0.134 LSB | 0.159 LSB | ss_cold | extracted ladder, logic stand-in | met |
-| power_detect (own, lv_low from VDD = 1 V, 1 us and 1 ms ramps) | at least 90 % | 99.86 % | 99.84 % | ss_cold, 1 us ramp | detector schematic | met |
-| power_threshold (own, VDD_LV that releases lv_low) | 0.5 to 0.9 V | 0.742 V | 0.606 and 0.809 V | ff_hot and ss_cold | detector schematic | met |
-| power_release (own, lv_low with VDD_LV up, 3.6 V, 1.08 V, -40 C) | at most 10 mV | 0.0000003 mV | 0.0000075 mV | ff_hot | detector schematic | met |
+| lshift_toggle (own, 3.6 V, 1.08 V, -40 C) | at most 20 ns | 6.06 ns | 6.96 ns | ss_cold | extracted shifter, extracted ladder as load | met |
+| pm_test (own, test path and pad) | at least 45 deg | 78.4 deg | 77.0 deg | ff_hot | extracted bias, buffer and test mux | met |
+| dnl_logic (own, ladder output) | at most 0.5 LSB | 0.045 LSB | 0.048 LSB | ff_hot | extracted blocks, logic in transistors | met |
+| inl_logic (own, out) | at most 1 LSB | 0.082 LSB | 0.082 LSB | tt | extracted blocks, logic in transistors | met |
+| vref_dip (own, VREF pin either way, 48 to 255 and 127 to 128) | at most 60 mV | 24.1 mV | 24.1 mV | tt | extracted blocks, logic in transistors | met |
+| switch_overlap (own, current through both switches of a leg) | at most 10 uA | 0.0015 uA | 0.60 uA | ff_hot | extracted blocks, logic in transistors | met |
+| supply_order_vref (own, VREF current with VDD and VDD_LV at 0 V) | at most 1 uA | 47 pA | 75 nA | ff_hot | extracted blocks, logic in transistors | met |
+| supply_order_out (own, largest out over each of three supply sequences) | at most 10 mV | 6.50 mV | 8.93 mV | ff_hot, 1 ms VDD ramp | extracted blocks, logic in transistors | met |
+| supply_order_current (own, largest VREF current drawn over each sequence) | at most 1 uA | 0.872 uA | 1.833 uA | ss_cold, 1 us VDD ramp | extracted blocks, logic in transistors | missed, listed |
+| pd_current (own, VDD plus VREF current in power-down) | at most 1 uA | 0.078 uA | 0.154 uA | ff_hot | extracted blocks, logic in transistors | met |
+| pd_current_hot (own, the same at 125 C) | at most 1 uA | 0.085 uA | 0.154 uA | ff_hot | extracted blocks, logic in transistors | met |
+| pd_out (own, out in power-down, 10 pF) | at most 10 mV | 0.00002 mV | 0.00034 mV | ff_hot | extracted blocks, logic in transistors | met |
+| wake (own, pd falling to out within 0.5 LSB, code 255) | at most 5 us | 0.225 us | 0.241 us | ss_cold | extracted blocks, logic in transistors | met |
+| tap (own, pad against vdac through the tap, code 255, 125 C) | at most 0.25 LSB | 0.134 LSB | 0.159 LSB | ss_cold | extracted blocks, logic stand-in | met |
+| power_detect (own, lv_low from VDD = 1 V, 1 us and 1 ms ramps) | at least 90 % | 99.91 % | 99.91 % | ss_cold, 1 us ramp | extracted detector | met |
+| power_threshold (own, VDD_LV that releases lv_low) | 0.5 to 0.9 V | 0.742 V | 0.606 and 0.809 V | ff_hot and ss_cold | extracted detector | met |
+| power_release (own, lv_low with VDD_LV up, 3.6 V, 1.08 V, -40 C) | at most 10 mV | 0.0000001 mV | 0.0000023 mV | ff_hot | extracted detector | met |
 
 The DNL, INL, pad and function figures are the largest absolute values over
 their codes. The dc bench also prints the signed worst and its code, the
@@ -250,32 +250,56 @@ resistors did not change between them. The ladder bench's 300 samples at tt
 give a standard deviation of 0.073 LSB at code 128 (Gilrung design notes,
 section 1.6).
 
-The drawn ladder has its own configuration, `signoff/gilrung_ladder.toml`,
-whose run in the same `.ci/run` gave SIGNOFF PASS. Its figures are below. The
-DNL row simulates the extracted ladder alone with its gates driven from the
-rails. The other rows come from the drawn shapes, measured once, by
-`gilrung/kit_rules.py` and `gilrung/ladder_wiring.py`.
+Every drawn block has its own configuration of kind analog,
+`signoff/gilrung_BLOCK.toml`, which checks its DRC in the kit's deck, its
+LVS and its extraction and holds it to one row on the block alone. The
+locked ladder configuration is the ladder's. The others include the
+project's corner file `signoff/gilrung_blocks.limits.toml`, which repeats the
+three locked corners. Every configuration also includes
+`signoff/gilrung_rules.toml`, whose rows hold the drawn shapes, measured
+once, to the tie distance of LU.b (at most 20 um), the wide-metal spacing
+rules (margin at least 0 um) and a label on every port. Each of the six
+ended with SIGNOFF PASS in the `.ci/run` of revision 31ffc29 (section 5),
+which gave the figures below.
 
-| Row | Limit | Typical | Worst | Where | Status |
-|---|---|---|---|---|---|
-| DRC (kit deck), LVS, extraction | clean, match | | | | passed, 54 devices and 28 ports match, 4543 fF of wiring |
-| ladder_dnl (-40 and 125 C) | at most 0.5 LSB | 0.046 LSB | 0.051 LSB | ff_hot, -40 C | met |
-| leg_spread (own) | at most 2 ohm | | 0.93 ohm | legs 4.30 to 5.22 ohm | met |
-| link_max (own) | at most 12 ohm | | 0.17 ohm | | met |
-| lu_tie_distance (own, LU.b) | at most 20 um | | 11.2 um | | met |
-| ports_labelled (own) | 0 | | 0 | | met |
-| Wide-metal spacing margins (own, M1.e to M5.f, TM2.bR) | at least 0 um | | 0.30 um | M4.f and M5.f | met |
+| Block | DRC, LVS, extraction | Own row | Limit | Typical | Worst | Where | LU.b | Smallest spacing margin |
+|---|---|---|---|---|---|---|---|---|
+| gilrung_ladder | clean, 54 devices and 28 ports match, 4543 fF | ladder_dnl (-40 and 125 C) | at most 0.5 LSB | 0.046 LSB | 0.051 LSB | ff_hot, -40 C | 11.2 um | 0.30 um (M4.f, M5.f) |
+| gilrung_buffer | clean, 11 devices and 7 ports match, 379 fF | pm (buffer alone, bench reference, 10 pF) | at least 55 deg | 78.8 deg | 75.9 deg | ff_hot | 18.75 um | 0.26 um (M2.e) |
+| gilrung_bias | clean, 18 devices and 5 ports match, 235 fF | startup (bias alone, 1 us and 1 ms ramps) | at most 20 us | 2.75 us | 2.75 us | tt, 1 us ramp | 11.8 um | 0.36 um (M2.e, M3.e) |
+| gilrung_lshift | clean, 29 devices and 9 ports match, 54 fF | lshift_toggle (with one drawn ladder leg, 3.6 V, 1.08 V, -40 C) | at most 20 ns | 6.06 ns | 6.96 ns | ss_cold | 5.9 um | 0.45 um (M1.e) |
+| gilrung_power | clean, 14 devices and 7 ports match, 157 fF | power_detect (detector alone) | at least 90 % | 99.91 % | 99.91 % | ss_cold, 1 us ramp | 11.8 um | 0.36 um (M2.e, M3.e) |
+| gilrung_testmux | clean, 4 devices and 8 ports match, 19 fF | path_resistance_min and _max (both channels, codes 48 and 255) | 4 to 7 kohm | 4.89 to 5.01 kohm | 4.55 and 5.69 kohm | ff_hot and ss_cold | 7.32 um | 1.33 um (M1.e) |
 
-Seven planted faults were run in the same `.ci/run`, each a patch applied
-to a copy, and six were caught. With the start-up leg left open the startup
-row read 48.3 us, and with the trickle cut's gate on sleep_b 46.8 us, both
-on the 1 ms ramp at ss_cold against 20 us. With the Miller capacitor at four
-times its area settle read 2.04 us at ss_cold against 1.5 us, with the latch
-pull-downs sized at typical supplies lshift_toggle read 28.8 ns at ss_cold
-against 20 ns, and with the turn of the sequencer holding 255 for a second
-edge seq_bench counted 261 failures. With the TopMetal1 link tracks at their
-minimum width leg_spread failed in the ladder's configuration.
-pd_kick_unclamped was not caught and is listed (section 6). The Miller fault also moves
+Every port of every block carries a label (ports_labelled 0). The matched
+groups of the buffer and the reference are measured from the drawn shapes
+by `gilrung/matching.py`. The two devices of the buffer's input pair, of its
+mirror, of the reference's NMOS array and of its PMOS mirror have their
+centroids 0 um apart (rows pair_centroid, mirror_centroid and
+array_centroid, at most 0.1 um each), and every row end of those groups has
+a dummy. The ladder's own wiring rows, from `gilrung/ladder_wiring.py`, read
+a leg spread of 0.93 ohm (at most 2 ohm, legs 4.30 to 5.22 ohm) and a
+largest link of 0.17 ohm (at most 12 ohm).
+
+Eight planted faults were run in the same `.ci/run`, each a patch applied
+to a copy. A fault on a drawn block patches its layout script with its
+schematic and rebuilds the extraction. Four were caught. With the latch
+pull-downs sized at typical supplies lshift_toggle read 31.8 ns at ss_cold
+against 20 ns, with the turn of the sequencer holding 255 for a second edge
+seq_bench counted 261 failures, with the TopMetal1 link tracks at their
+minimum width leg_spread read 2.26 ohm against 2 ohm in the ladder's
+configuration, and with the buffer's input pair drawn side by side
+pair_centroid read 8.72 um against 0.1 um in the buffer's. pd_kick_unclamped
+was not caught and is listed. The builds of startup_leg_open,
+trickle_cut_inverted and miller_cap_slip failed, because the KLayout runs
+of the patched copies, which signoff built at the same time, removed each
+other's temporary files of the kit's PCell library. Each KLayout run now has
+a temporary folder of its own. Three copies with these patches then built
+at the same time without error, and on them startup read 25.8 us
+(start-up leg open) and 23.6 us (trickle cut on sleep_b) on the 1 ms ramp at
+tt against 20 us, and settle read 2.04 us at ss_cold against 1.5 us
+(Miller capacitor at four times its area), from `signoff sim` of one bench
+at one corner on each patched copy, 2026-12-26. No full `.ci/run` was made after that change (section 6). The Miller fault also moves
 the model's fitted slew rate from 3.23 to 0.92 V/us at tt (Gilrung
 behavioural model, section 6).
 
@@ -369,93 +393,94 @@ schematic.
 
 ### Run time
 
-`.ci/run` from a clean clone of revision 04d630c with an empty HOME, on this
-8-core machine on 2026-12-26, ended with exit status 0, SIGNOFF PASS for the
-ladder's configuration and SIGNOFF OPEN for the whole DAC's, whose open
-items (supply_order_current at ss_cold and the fault pd_kick_unclamped) are
-listed. All 340 pytest cases passed. It took 82.4 minutes of wall time and
-496.4 single-thread minutes of simulation by `make cost`. Other work shared
-the machine during that run (layout scripts, extractions and single-thread
-simulations of the drawn blocks), so its times are upper bounds. The
-`.ci/run` of revision f39be92, which had the machine to itself, took 77.4
-minutes and 453.3 single-thread minutes. CI's aim of 30 minutes on 8 cores
-and 120 single-thread minutes is missed by far, and stays listed as
-ci_time. Three causes were seen and only two were measured. The machine ran
-the pad bench of revision 56d8c04, from before the power-down work, about
-twice as slowly as it did for the `.ci/run` of revision bd7beeb, which took
-19.3 minutes. The three level shifters for the test channels and power-down
-took the macro from 317 to 434 MOS devices, which made each pad run 34 %
-longer for the same timepoints (Gilrung design notes, section 8.6). In the
-`.ci/run` of revision f39be92 the dc and model benches, which solve
-operating points, took 248.2 and 51.1 single-thread minutes against 52.7
-and 10.1, with 456 and 332 gmin fallbacks against 195 and 154, which the
-first two causes do not explain. A dc run at tt points to the ladder's nodes
-having no DC path in sleep (Gilrung design notes, section 8.8), which was not
-mended.
+`.ci/run` from a clean clone of revision 31ffc29 with an empty HOME, on this
+8-core machine on 2026-12-26 with nothing else running, took 71.9 minutes of
+wall time and 421.5 single-thread minutes of simulation by `make cost`. It
+ended with SIGNOFF PASS for each of the six drawn blocks' configurations,
+SIGNOFF FAIL for the whole DAC's in its faults check alone (section 4), and
+exit status 2. All 445 pytest cases passed. The `.ci/run` of revision
+04d630c, before the blocks other than the ladder were drawn, took 82.4
+minutes and 496.4 single-thread minutes on a machine shared with other work,
+and that of revision f39be92, alone on it, 77.4 and 453.3. CI's aim of 30
+minutes on 8 cores and 120 single-thread minutes is missed by far, and stays
+listed as ci_time. The dc bench alone took 245.4 single-thread minutes with
+453 gmin fallbacks, against 52.7 minutes and 195 fallbacks before the
+power-down work. A dc run at tt points to the ladder's nodes having no DC
+path in sleep (Gilrung design notes, section 8.8), which was not mended.
 
-The table below is `make cost` as the `.ci/run` of revision 04d630c printed
-it, with the short benches added up. A run's minutes are the time from its command file to the
-last write of its log, and every run is one thread. Rows kept are ngspice's
-accepted timepoints or sweep points. Every transient's first operating
-point, and each cold start of the dc bench, counts as one gmin fallback.
+The table below is `make cost` as the `.ci/run` of revision 31ffc29 printed
+it, with the time of each bench and each configuration. A run's minutes are
+the time from its command file to the last write of its log, and every run
+is one thread. Rows kept are ngspice's accepted timepoints or sweep points.
+Every transient's first operating point, and each cold start of the dc
+bench, counts as one gmin fallback.
 
 | Configuration | Bench | Runs | Minutes | Longest (s) | Longest run | Rows kept | Gmin fallbacks |
 |---|---|---|---|---|---|---|---|
-| gilrung | current | 1 | 0.6 | 38 | current/tt | 1010 | 1 |
-| gilrung | dc | 96 | 285.1 | 398 | dc/ss_cold_sample_12 | 297282 | 456 |
+| gilrung | current | 1 | 0.6 | 34 | current/tt | 1010 | 1 |
+| gilrung | dc | 96 | 245.4 | 289 | dc/ss_cold_temp_-40 | 297282 | 453 |
 | gilrung | flow | 1 | 0.0 | 0 | flow/tt | none | 0 |
-| gilrung | function | 3 | 7.1 | 142 | function/ss_cold | 9130 | 3 |
+| gilrung | function | 3 | 6.1 | 124 | function/tt | 9112 | 3 |
 | gilrung | loop | 3 | 0.1 | 2 | loop/ss_cold | 966 | 6 |
-| gilrung | lshift | 3 | 0.4 | 9 | lshift/tt_temp_-40_vdd_3.6_vdd_lv_1.08 | 19670 | 0 |
-| gilrung | model | 3 | 51.3 | 1465 | model/ss_cold | 14880 | 332 |
-| gilrung | pad | 3 | 77.1 | 1619 | pad/ff_hot_temp_125 | 184825 | 3 |
-| gilrung | power | 12 | 0.6 | 3 | power/ss_cold | 62656 | 0 |
-| gilrung | powerdown | 6 | 8.8 | 93 | powerdown/ff_hot | 14283 | 6 |
-| gilrung | psrr | 3 | 1.0 | 26 | psrr/tt | 246 | 6 |
-| gilrung | sequencer | 1 | 5.1 | 308 | sequencer/tt | 110943 | 1 |
-| gilrung | settle | 3 | 8.7 | 177 | settle/tt | 16659 | 3 |
-| gilrung | startup | 6 | 0.2 | 4 | startup/ff_hot_tramp_1u | 22027 | 4 |
-| gilrung | supply_order | 12 | 17.9 | 226 | supply_order/ss_cold_sequence_3 | 19151 | 0 |
-| gilrung | switching | 3 | 6.0 | 126 | switching/tt | 8421 | 3 |
-| gilrung | tap | 3 | 0.8 | 17 | tap/ss_cold_temp_125 | 2341 | 3 |
-| gilrung | faults | 22 | 23.5 | 292 | seq_turn_repeat/run/sequencer/tt | 198396 | 16 |
-| gilrung_ladder | ladder | 6 | 0.3 | 4 | ladder/ss_cold_temp_-40 | 12246 | 0 |
-| gilrung_ladder | layout_rules | 1 | 1.2 | 72 | layout_rules/tt | none | 0 |
-| gilrung_ladder | faults | 1 | 0.5 | 32 | link_track_narrow/run/layout_rules/tt | none | 0 |
-| all | all | 192 | 496.4 | 1619 | pad/ff_hot_temp_125 | 995132 | 843 |
+| gilrung | lshift | 3 | 0.3 | 7 | lshift/tt_temp_-40_vdd_3.6_vdd_lv_1.08 | 19653 | 1 |
+| gilrung | model | 3 | 35.6 | 1079 | model/ss_cold | 14880 | 242 |
+| gilrung | pad | 3 | 69.5 | 1441 | pad/tt_temp_125 | 181641 | 3 |
+| gilrung | power | 12 | 0.6 | 3 | power/tt_temp_-40_vdd_3.6_vdd_lv_1.08 | 62392 | 1 |
+| gilrung | powerdown | 6 | 7.5 | 81 | powerdown/ss_cold | 14231 | 6 |
+| gilrung | psrr | 3 | 0.8 | 23 | psrr/tt | 246 | 6 |
+| gilrung | sequencer | 1 | 4.9 | 296 | sequencer/tt | 110943 | 1 |
+| gilrung | settle | 3 | 7.5 | 153 | settle/ss_cold | 16642 | 3 |
+| gilrung | startup | 6 | 0.2 | 3 | startup/ss_cold_tramp_1u | 22038 | 6 |
+| gilrung | supply_order | 12 | 20.9 | 282 | supply_order/ss_cold_sequence_3 | 19189 | 0 |
+| gilrung | switching | 3 | 5.9 | 121 | switching/tt | 8375 | 3 |
+| gilrung | tap | 3 | 0.7 | 14 | tap/tt_temp_125 | 2344 | 3 |
+| gilrung | faults | 7 | 11.3 | 293 | seq_turn_repeat/run/sequencer/tt | 137708 | 6 |
+| gilrung_bias | bias_startup, layout_rules, matching | 8 | 0.2 | 3 | bias_startup/ss_cold_tramp_1u | 21892 | 6 |
+| gilrung_buffer | buffer_loop, layout_rules, matching, faults | 6 | 0.0 | 1 | buffer_loop/tt | 966 | 6 |
+| gilrung_ladder | ladder, ladder_wiring, layout_rules, faults | 9 | 2.5 | 90 | ladder_wiring/tt | 12246 | 0 |
+| gilrung_lshift | lshift, layout_rules | 4 | 0.4 | 8 | lshift/tt_temp_-40_vdd_3.6_vdd_lv_1.08 | 19652 | 1 |
+| gilrung_power | power, layout_rules | 7 | 0.5 | 5 | power/ss_cold_tramp_1m | 31187 | 0 |
+| gilrung_testmux | testmux_path, layout_rules | 4 | 0.0 | 0 | testmux_path/tt | 6 | 0 |
+| all | all | 207 | 421.5 | 1441 | pad/tt_temp_125 | 1004601 | 757 |
 
 The plan's budget of 40 minutes for the dc bench and 60 s for each of its
-runs is not met (285.1 minutes, and 398 s for the longest run);
-it stays listed as dc_cost in `signoff/pending`.
+runs is not met (245.4 minutes, and 289 s for the longest run); it stays
+listed as dc_cost in `signoff/pending`.
 
 ## 6 Status
 
-Every row of the specification is built and met at every corner, with the
-ladder extracted from its drawn layout, and the drawn ladder passes DRC, LVS
-and its own rows. The Verilog-A model agrees with the transistors at every
+Every analog block is drawn by its script, passes DRC, LVS and its own rows
+in its own configuration, and is simulated from its merged extraction in
+every bench. Every row of the specification is met at every corner on the
+extracted blocks. The Verilog-A model agrees with the transistors at every
 corner, the sequencer passes its self-checking bench and its reset test in
 Icarus, and its flow routes with no violation and closes setup and hold at
 both corners. Power-down, the logic-supply detector and the ladder tap meet
 their own rows at every corner, except supply_order_current, whose VREF
-current on the 1 us VDD ramp at ss_cold peaks at 1.0037 uA against 1 uA
-for a few ns. That row is listed as missed, after four sizes of the pull-down
-that was tried against it (Gilrung design notes, section 8.5).
+current on the 1 us VDD ramp at ss_cold peaks at 1.833 uA against 1 uA for a
+few ns with every block extracted (1.0037 uA with schematic blocks). That
+row is listed as missed, after four sizes of the pull-down that was tried
+against it (Gilrung design notes, sections 8.5 and 9.6).
 
-The last full `.ci/run`, of revision 04d630c, ended with exit status 0,
-SIGNOFF PASS for the ladder and SIGNOFF OPEN for the whole DAC, whose open
-items are listed (section 5). The `.ci/run` of revision f39be92 before it
-had failed in its faults check alone, because the planted fault
-trickle_cut_inverted was then aimed at wake, where it left no wake figure at
-tt and ss_cold. Aimed at startup, it was caught at 46.8 us at ss_cold.
+The last full `.ci/run`, of revision 31ffc29, ended with SIGNOFF FAIL for the
+whole DAC in its faults check alone, because the builds of three planted
+faults on drawn blocks collided in the kit's temporary files (section 4).
+The layout build that removes the collision came after it, and only its
+smallest check was run: three patched copies built at the same time without
+error, and on them the three faults failed their rows (section 4). The `.ci/run` of revision 04d630c, before the other
+blocks were drawn, ended with exit status 0, SIGNOFF PASS for the ladder and
+SIGNOFF OPEN for the whole DAC.
 
 Each block's shortest benches were run again outside CI at the crossings of
-the specification's ranges, with the power-down bench also at ss_cold and
-ff_hot (``make crossings`` of revision e841f65, 105 runs in 68.3 minutes,
-Gilrung crossings, section 2). Every row was met at every crossing except two
-rows of the supply order. On the 1 us VDD ramp at 3.6 V and -40 C the VREF
-current reads up to 1.357 uA (fs), the same pulse as at ss_cold. On the 1 ms
-ramp at ss, 2.7 V and 125 C with fast passives out is lifted to 11.54 mV by
-leakage near VDD = 0.2 V. Both are listed.
+the specification's ranges, with every block extracted and the power-down
+bench also at ss_cold and ff_hot (``make crossings`` of revision 4ba2111, 105
+runs in 53.0 minutes, Gilrung crossings, section 2). Every row was met at
+every crossing except two rows of the supply order and one start-up run. On
+the 1 us VDD ramp at -40 C the VREF current reads 1.7 to 2.4 uA, the same
+pulse as at ss_cold. On the 1 ms ramp at ss, 2.7 V and 125 C with fast
+passives out is lifted to 12.16 mV by leakage near VDD = 0.2 V. At sf,
+3.6 V and -40 C the startup bench stopped on the 1 us ramp with a timestep
+too small. All three are listed.
 
 `signoff/pending` also lists the dc bench's stdcell stand-in for the
 sequencer (section 7), the dc bench's run time against the plan's budget,
