@@ -935,3 +935,14 @@ ss, 125 C with fast passives at 12.16 mV against 11.54 mV. The startup bench
 at sf, 3.6 V, 1.08 V and -40 C stopped on the 1 us ramp with a timestep too
 small at 1.39 us at the reference's gate node, while its 1 ms ramp read
 2.25 us. None of the three was mended, and each is listed.
+
+9.8 Fault builds that removed each other's files
+------------------------------------------------
+In the ``.ci/run`` of revision 31ffc29 the builds of startup_leg_open,
+trickle_cut_inverted and miller_cap_slip failed, and signoff counted none
+of them as caught. signoff builds the patched copies at the same time, and
+the kit's PCell library writes each preprocessed PCell module to the
+temporary folder under a fixed name and removes it after loading, so one
+KLayout run removed a file that another was about to read. Each KLayout run
+of ``make layout`` now gets a temporary folder of its own. Three patched
+copies then built at the same time without error.
