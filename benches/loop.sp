@@ -2,8 +2,8 @@ Gilrung loop bench: buffer phase margin at codes 48 and 255, direct and in test 
 * ----------------------------------------------------------------------------
 * loop.sp    Buffer loop gain, unity-gain feedback broken for AC
 * ----------------------------------------------------------------------------
-* Transistor schematic: gilrung_bias and gilrung_buffer, in test mode also
-* the extracted gilrung_testmux. Four copies run side by side, each with its
+* Extracted gilrung_bias and gilrung_buffer, in test mode also the extracted
+* gilrung_testmux. Four copies run side by side, each with its
 * own reference.
 * The input comes through one ladder unit, the ladder's output resistance.
 * The feedback runs through 1 GH, which closes the loop at DC and opens it

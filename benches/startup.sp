@@ -2,7 +2,7 @@ Gilrung startup bench: reference ready after a supply ramp of tramp
 * ----------------------------------------------------------------------------
 * startup.sp    Reference and buffer start-up on a VDD ramp
 * ----------------------------------------------------------------------------
-* Extracted gilrung_bias with the gilrung_buffer schematic on its vbp, the
+* Extracted gilrung_bias with the extracted gilrung_buffer on its vbp, the
 * buffer following 0.6 V through one ladder unit into 10 pF. VDD rises from 0 V
 * over tramp. The reference current is read in the 0 V source on the bias's vdd
 * pin.
