@@ -244,6 +244,14 @@ def subckt_ports(path, cell):
     raise LayoutRuleError(f"{path} has no .subckt {cell} line")
 
 
+def missing_nets(path, cell, nets):
+    """Nets that the extracted netlist of cell does not name, so that figures
+    measured on the drawing can be held to the circuit that the benches run."""
+    subckt_ports(path, cell)
+    words = set(Path(path).read_text().replace("=", " ").split())
+    return [net for net in nets if net not in words]
+
+
 def unlabelled_ports(ports, labels):
     named = {label[0].lower() for label in labels}
     return [port for port in ports if port.lower() not in named]

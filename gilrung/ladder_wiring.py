@@ -7,7 +7,6 @@ import math
 import os
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 # Hold OpenBLAS to one thread before numpy loads. Its threaded dot products in
 # the solve took every core and ran slower than one thread.
@@ -17,7 +16,7 @@ import numpy as np
 import klayout.db as db
 
 from gilrung.kit_rules import (ACTIV, CONT, EXTBLOCK, GATPOLY, METALS, NSD, POLYRES, PSD, RES, SALBLOCK, VIAS,
-                               SHEET, LayoutRuleError, print_figures, read_drawing, subckt_ports)
+                               SHEET, LayoutRuleError, missing_nets, print_figures, read_drawing)
 
 CELL = "gilrung_ladder"
 UNIT_OHM = 15.6e3
@@ -529,9 +528,7 @@ def link_limit_ohm(shift_lsb=LINK_DNL_LSB):
 def netlist_nets(path, cell=CELL):
     """Fails unless the extracted netlist holds the cell and every net traced
     here, so that the figures belong to the circuit that the benches run."""
-    subckt_ports(path, cell)
-    words = set(Path(path).read_text().replace("=", " ").split())
-    missing = [net for net in LADDER_NETS if net not in words]
+    missing = missing_nets(path, cell, LADDER_NETS)
     if missing:
         raise LayoutRuleError(f"{path} has no net {', '.join(missing)}")
 

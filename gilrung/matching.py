@@ -6,12 +6,11 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from gilrung.kit_rules import (ACTIV, CONT, GATPOLY, METALS, NWELL, VIAS, LayoutRuleError, print_figures,
-                               read_drawing, subckt_ports)
+                               missing_nets, read_drawing)
 
 # Each group is two devices that must match. A finger belongs to a device by
 # its gate net and one net on its source or drain, both named by labels in
@@ -161,14 +160,15 @@ def measure(gds, netlist, cell):
     """Figures as (name, value) pairs and note lines."""
     if cell not in GROUPS:
         raise LayoutRuleError(f"no matched groups are defined for {cell}")
-    subckt_ports(netlist, cell)
-    words = set(Path(netlist).read_text().replace("=", " ").split())
+    group_nets = {name: sorted({a[0], b[0]} | {net for net in (a[1], b[1]) if net})
+                  for name, _, a, b in GROUPS[cell]}
+    missing = set(missing_nets(netlist, cell, sorted(set().union(*group_nets.values()))))
     drawing = read_drawing(gds, cell)
     every_finger = fingers(drawing)
     figures, notes = [], []
     for name, kind, device_a, device_b in GROUPS[cell]:
-        for net in {device_a[0], device_b[0]} | {net for net in (device_a[1], device_b[1]) if net}:
-            if net not in words:
+        for net in group_nets[name]:
+            if net in missing:
                 raise LayoutRuleError(f"{netlist} has no net {net} of group {name}")
         candidates = [finger for finger in every_finger if finger.kind == kind]
         group_a, group_b = select(candidates, *device_a), select(candidates, *device_b)
