@@ -183,7 +183,7 @@ configuration.
      - ff_hot
      - extracted bias and buffer
    * - startup
-     - Reference ready after a 1 us or 1 ms VDD ramp
+     - Reference alone, ready after a 1 us or 1 ms VDD ramp
      - at most 20 us
      - 2.76 us
      - 2.76 us
@@ -585,10 +585,14 @@ VDD_LV at which lv_low releases                   0.742 V     0.606 V     ff_hot
 VREF current, VDD and VDD_LV at 0 V               0.00005 uA  0.075 uA    ff_hot
 Largest out, VDD first over 1 us or 1 ms          5.71 mV     8.80 mV     ff_hot, 1 ms ramp
 Largest out, VDD_LV last with pd high             3.27 mV     8.80 mV     ff_hot
-Largest VREF current drawn, VDD over 1 us         0.651 uA    1.004 uA    ss_cold (missed, listed)
+Largest VREF current drawn, VDD over 1 us         0.872 uA    1.833 uA    ss_cold (missed, listed)
 Largest VREF current drawn, VDD over 1 ms         0.0001 uA   0.081 uA    ff_hot
 Largest VREF current returned, VDD over 1 us      48.4 uA     48.4 uA     tt (no limit)
 ================================================  ==========  ==========  ==========================
+
+The largest VREF current drawn with VDD over 1 us is that of the row
+supply_order_current in section 5, from the ``.ci/run`` of revision 31ffc29
+(section 9) with every block extracted.
 
 8. Layout
 =========
@@ -768,12 +772,17 @@ The limits of use are the following:
   code-dependent, up to 77.1 uA (0.77 mV across the 10 ohm source) at the
   typical corner, as the model bench's ladder run gave it.
 * VDD must lie within 2.7 to 3.6 V and VDD_LV within 1.08 to 1.32 V. The
-  start-up row covers VDD ramps of 1 us and 1 ms with VDD_LV present, and
-  the supply-order rows cover VREF first, VDD ramps of 1 us and 1 ms with
-  VDD_LV absent, and VDD_LV ramped over 1 ms after VDD with pd high (section
-  7.4). On the 1 us VDD ramp at -40 C the VREF current peaks at 1.004 uA at
-  ss_cold, and up to 1.357 uA at the crossings at 3.6 V, for a few ns,
-  against the 1 uA of its row, which is listed as missed.
+  start-up row times the reference alone, with its sleep input low, on VDD
+  ramps of 1 us and 1 ms. In the macro the output reaches its code only
+  after lv_low has released the reference's sleep and the reference has
+  started, so later than the row's figure. The supply-order rows cover VREF
+  first, VDD ramps of 1 us and 1 ms with VDD_LV absent, and VDD_LV ramped
+  over 1 ms after VDD with pd high (section 7.4). On the 1 us VDD ramp at
+  -40 C the VREF current peaks at 1.833 uA at ss_cold (the ``.ci/run`` of
+  section 9), and up to 2.386 uA at the crossings (ss, 2.7 V, VDD_LV
+  1.32 V, ``make crossings`` of revision 4ba2111, Gilrung crossings,
+  section 2), for a few ns, against the 1 uA of its row, which is listed as
+  missed, with every block extracted.
   At ss, 2.7 V and 125 C with fast passives the 1 ms VDD ramp lifts out
   to 11.54 mV against the 10 mV of its row, also listed. Faster ramps were not simulated. The level shifters were sized
   for VDD 3.6 V with VDD_LV 1.08 V at -40 C, the worst fight in that range.
