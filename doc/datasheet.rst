@@ -777,12 +777,12 @@ The limits of use are the following:
   after lv_low has released the reference's sleep and the reference has
   started, so later than the row's figure. The supply-order rows cover VREF
   first, VDD ramps of 1 us and 1 ms with VDD_LV absent, and VDD_LV ramped
-  over 1 ms after VDD with pd high (section 7.4). On the 1 us VDD ramp at
-  -40 C the VREF current peaks at 1.833 uA at ss_cold (the ``.ci/run`` of
-  section 9), and up to 2.386 uA at the crossings (ss, 2.7 V, VDD_LV
-  1.32 V, ``make crossings`` of revision 4ba2111, Gilrung crossings,
-  section 2), for a few ns, against the 1 uA of its row, which is listed as
-  missed, with every block extracted.
+  over 1 ms after VDD with pd high (section 7.4). With every block
+  extracted, the VREF current on the 1 us VDD ramp at -40 C peaks at
+  1.833 uA at ss_cold (the ``.ci/run`` of section 9), and up to 2.386 uA at
+  the crossings (ss, 2.7 V, VDD_LV 1.32 V, ``make crossings`` of revision
+  4ba2111, Gilrung crossings, section 2), for a few ns, against the 1 uA of
+  its row, which is listed as missed.
   At ss, 2.7 V and 125 C with fast passives the 1 ms VDD ramp lifts out
   to 11.54 mV against the 10 mV of its row, also listed. Faster ramps were not simulated. The level shifters were sized
   for VDD 3.6 V with VDD_LV 1.08 V at -40 C, the worst fight in that range.
